@@ -1,0 +1,8 @@
+* comparator
+
+.subckt comparator INP INN CLK EN CMP VDD VSS
+xbias EN NBIAS VDD VSS comparator_bias
+xpre INP INN PREP PREN NBIAS VDD VSS preamp
+xarm PREP PREN CLK ARMP ARMN VDD VSS strongarm
+xhold ARMN ARMP CMP VDD VSS sr_latch
+.ends comparator

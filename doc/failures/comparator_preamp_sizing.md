@@ -1,0 +1,9 @@
+# Preamp gain and input capacitance
+
+## Failure
+
+The first preamp (input pair W=4 L=0.75, 90 kOhm loads) had a gain of 5.2 instead of about 10, because the pair was only in moderate inversion at 4 uA a side. A second cut (W=8 L=0.5, 120 kOhm) reached 8.8, and with the StrongARM's share divided by that gain the noise estimate was 256 uV at tt, just over the 250 uV design target. Widening the pair to W=10 L=0.6 met the gain but put 42 fF on each top plate, nearly the whole 45 fF allowed for all top-plate parasitics.
+
+## Fix
+
+The pair is W=5 L=0.5, which keeps it in weak inversion and puts about 19 fF on each input. The loads are 210 kOhm, which gives a gain of 11 to 14 over the corners with the output common mode near 1.1 V at tt. The StrongARM input pair was widened to W=4 to lower its integration noise. The estimate is now 196 to 217 uV over the five corners and offset sigma is 2.6 mV at tt.
