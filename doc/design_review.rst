@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below has the case that fails, its severity, the fix taken into the design and the test or run that covers it. Findings marked *not built yet* are held in ``signoff/pending`` until their part lands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A host raises EN after 40 of 64 order writes. Sixteen positions repeat, bit 5 gets 20 units instead of 32 and a DC input converts 186 LSB off with nothing reported.
+     - serious
+     - The logic scans the register for a permutation after each write. A frame uses the written order only when the scan found one, otherwise it converts with the fixed order and holds ORD_OK low. The order builder refuses ties, a wrong count and values that are not finite and positive.
+     - Logic test cases for a partial write and a duplicate position (``make logic-test``). Builder tests on a known set in both orders and on garbled input (``tests/test_order_builder.py``).
+   * - At tt the 384 order bits clocked at 3.2 MHz draw about 36 uW, and the logic about 55 uW, so the macro nears 100 uW while the transistor power row still passes.
+     - serious
+     - The order register is clock-gated, so only writes clock it. A goal will hold the power row plus the routed logic's power at tt to 100 uW.
+     - The power row now. The goal comes with the logic flow (*not built yet*).
+   * - The noise budget was worked at nominal capacitance. At ff_hot the unit is 1.98 fF, the input scaling 0.73, and a comparator at its 400 uV limit leaves 58.5 dB.
+     - minor
+     - The budget is worked at ff_hot, and the comparator's design target is 250 uV at every corner.
+     - comparator_noise at all five corners. The sndr row comes with the model (*not built yet*).
+   * - Top-plate sampling was quoted as 90 LSB off at the outer inputs. With 64 Cu / Ctot = 0.78 the range shrinks to 1.17 V, so those inputs clip.
+     - minor
+     - Text corrected. Bottom-plate sampling stands.
+     - No test needed.
+   * - A capm.2b slip in the drawn array (bottom plates 1.1 um apart) changes no simulated figure, so the layout fault would have nothing to catch it.
+     - serious
+     - A configuration of kind analog will judge cdac_array alone by DRC, LVS and extraction, and the layout fault is a rule slip there.
+     - The drawn array and its configuration (*not built yet*).
+   * - At 1 % unit sigma over 200 seeds the cyclic rotation turns group errors into spurs at fs/4 and fs/2, and the SFDR spread ratio comes out at 0.5 to 0.8.
+     - minor
+     - ROT_MODE selects held, cyclic, pseudo-random step and back-and-forth rotation. The pseudo-random step is the default once the model confirms it.
+     - Every ROT_MODE in the logic test now. model_sorting prints every mode (*not built yet*).
+   * - With builds, unit measurement, DRC, LVS and faults that rerun long rows, one CI run came to about 500 CPU-minutes.
+     - serious
+     - CI is budgeted at 161 CPU-minutes, whole-converter decks at 10 CPU-minutes each (split by input otherwise), model_sndr at 1 CPU-minute a run, and every fault is aimed at a short row.
+     - Each bench's CPU time and the CI wall time are recorded at every landing.
+   * - With mismatch off every unit is equal, so any permutation and rotation give the same codes and the conversion deck would pass with the written order ignored.
+     - minor
+     - The conversion deck's host reads all 64 entries back on ORD_RDATA and checks the UP pattern of the first trial against the written order. A mismatch prints an error line, which voids the run.
+     - The conversion bench.
+   * - For +0.5 V at the first trial TOPP sits 0.39 V below TOPN. Wired TOPP to INP with the bit kept on CMP high, every code becomes 0.
+     - minor
+     - TOPN drives the comparator's INP, and CMP high keeps the bit.
+     - DC inputs of both signs in the conversion bench, the known-answer case of the logic test, and a netlist test of the comparator's wiring.
+   * - 0 V is the first decision level, so an exact-code test there fails on any noise.
+     - minor
+     - Code 512 is centred at +1.46 mV, and the DC inputs are code centres away from 0 V.
+     - The conversion bench's input list.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss_cold, 1.62 V, with VINP passing 1.0 V, a unit input switch gated from SAMPLE has 0.62 V of gate drive and lags the input, which distorts a moving input while DC inputs still settle.
+     - serious
+     - Each unit driver's input switch is gated by its side's bootstrapped gate (BOOT), so it sees the full supply as gate drive at every input level.
+     - The sampling_error bench, a -1 dBFS 10 kHz input at every corner.

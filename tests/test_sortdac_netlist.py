@@ -1,0 +1,64 @@
+"""Converter top netlist tests"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import sortdac_netlist  # noqa: E402
+
+
+def cards(text):
+    """Join continuation lines into whole cards."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def test_committed_netlist_is_current():
+    committed = (ROOT / "design" / "sortdac.spice").read_text()
+    assert committed == sortdac_netlist.netlist(), "run tools/sortdac_netlist.py and commit design/sortdac.spice"
+
+
+def test_every_slot_has_a_driver_each_side():
+    text = "\n".join(cards(sortdac_netlist.netlist()))
+    for side in "PN":
+        for u in range(64):
+            pattern = rf"^xdrv{side.lower()}{u} BUS{side} BOOT{side} VREFP VREFN SAMPLE UP_{side}{u} BOT{side}{u} AVDD "
+            assert re.search(pattern, text, re.MULTILINE), f"driver {side}{u}"
+
+
+def test_n_tap_mux_is_mirrored():
+    card = next(c for c in cards(sortdac_netlist.netlist()) if c.startswith("xmuxn "))
+    inputs = card.split()[1:17]
+    # input i sits at list place 15 - i and must be tap 16 - i
+    assert inputs[15 - 0] == "VREFP"
+    assert inputs[15 - 8] == "VCM"
+    assert inputs[15 - 1] == "T15"
+    assert inputs[15 - 15] == "T1"
+    card = next(c for c in cards(sortdac_netlist.netlist()) if c.startswith("xmuxp "))
+    inputs = card.split()[1:17]
+    assert inputs[15 - 0] == "VREFN" and inputs[15 - 8] == "VCM" and inputs[15 - 15] == "T15"
+
+
+def test_comparator_sense():
+    card = next(c for c in cards(sortdac_netlist.netlist()) if c.startswith("xcmp "))
+    assert card.split()[1:3] == ["TOPN", "TOPP"]
+
+
+def test_no_multiplier_on_own_subcircuits():
+    for card in cards(sortdac_netlist.netlist()):
+        assert not re.search(r"\bm\s*=", card, re.IGNORECASE), card
+
+
+def test_long_cards_avoid_parameter_names():
+    # ngspice substitutes {vdd} for a node named vdd on cards of about 100 nodes or more
+    for card in cards(sortdac_netlist.netlist()):
+        if len(card.split()) > 90:
+            assert "vdd" not in card.lower().split(), card[:60]

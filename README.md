@@ -1,0 +1,90 @@
+# sortdac
+
+sortdac is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on SKY130 for a body-worn biosignal front end. Each side has a capacitor DAC of 64 unary MSB units and one LSB unit, all cap_mim_m3_1 at the smallest size the MIM rules allow (W = L = 1 um, 2.65 fF). A 4-bit res_high_po string drives the LSB unit through a transmission-gate tap mux. The MSB units are used in measured, sorted, grouped and rotated order, the technique of High Linearity SAR ADC for Smart Sensor Applications (Fan et al., ISCAS 2018, Section III and Fig. 6), so their poor matching is absorbed without larger units or trim. A resistively loaded preamp ahead of a StrongARM latch decides each bit, bootstrapped switches sample the input on the bottom plates, and synchronous SystemVerilog logic runs the conversion and maps each trial code onto the sorted units.
+
+```
+VINP --[bootstrap_switch]-- BUSP --[unit_driver x64]--[cdac_array P: 64 MSB + LSB]-- TOPP --+
+                                            LSB unit <-- tap_mux P <--+                      |
+VREFP --[rstring: 16 x res_high_po]-- tap 8 = VCM --[top_switch P/N]--+-- taps              [comparator: preamp, StrongARM, SR latch] --> CMP
+VREFN --+                                   LSB unit <-- tap_mux N <--+ (tap 16 - i)         |
+VINN --[bootstrap_switch]-- BUSN --[unit_driver x64]--[cdac_array N]------------------ TOPN --+
+CLK, RST_N, EN, ROT_MODE, ORD_* --> [sar_logic: sar_ctrl, order_reg, unit_map] --> SAMPLE, TOP, CMPCLK, UP_P, UP_N, TAP --> DOUT, DVALID, ORD_RDATA, ORD_OK
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, xschem, Python 3 with pytest, and the `signoff` sign-off tool. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Convert the eight DC inputs at the typical corner and print their codes:
+
+```
+make all
+signoff sim signoff/sortdac.toml conversion --corner tt
+```
+
+Run the tests and the whole sign-off (this is what CI runs):
+
+```
+make test
+```
+
+## Converter
+
+The input is sampled on the bottom plates. During tracking the top plates sit on VCM (tap 8 of the string) and the 64 MSB bottom plates of each side sit on the input bus behind the bootstrapped switch. TOP falling is the sampling instant. For a trial code c = 16 k + l the P side puts k units on VREFP and its LSB unit on tap l, and the N side puts 63 - k units on VREFP and its LSB unit on tap 16 - l, so the threshold is (c - 512) LSB with LSB = 2 VREF / 1024 = 2.93 mV. DOUT is offset binary, and code c covers differential inputs from (c - 512) to (c - 511) LSB.
+
+A frame takes 16 cycles of the 3.2 MHz CLK.
+
+| Cycles | Phase | Action |
+|---|---|---|
+| 15, 0 to 3 | track | SAMPLE and TOP high, bottom plates on the buses, top plates on VCM, both taps at 8 |
+| 4, rising edge | sample | TOP falls |
+| 4, falling edge | hold | SAMPLE falls, first trial c = 512 applied |
+| 5 to 14 | bits 9 to 0 | CMPCLK high evaluates, CMP taken at the falling edge, next trial applied |
+| 15, rising edge | output | DOUT updates, DVALID high for one cycle |
+
+### Sorted order
+
+Slot u holds unit u of each array. The host measures the 128 units (`tools/measure_units.py`), and `tools/order_builder.py` ranks the 64 slot sums and places them in the sequence C1, C64, C3, C62, ... C2, C63. It refuses ties, a count other than 64 and values that are not finite and positive. The host writes each slot's position into the order register while EN is low. Position p belongs to group p div 16, and with rotation state r the group's role is (group + r) mod 4. Roles 0 and 1 carry bit 5 of k, role 2 carries bit 4, and role 3 carries bits 3 to 0 (offsets 0 to 7, 8 to 11, 12 and 13, 14) with offset 15 as the spare.
+
+| ROT_MODE | Rotation from frame to frame |
+|---|---|
+| 0 | held at 0 |
+| 1 | 0, 1, 2, 3, 0, ... |
+| 2 | steps of 1, 2 or 3 from an LFSR (default) |
+| 3 | 0, 1, 2, 3, 2, 1, ... |
+
+The register resets to the fixed unsorted order (position u for slot u). After each write the logic scans the 64 entries, and a frame uses the written order only when they form a permutation. Otherwise it converts with the fixed order and holds ORD_OK low.
+
+### Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VINP, VINN | in | differential input, 0 to 1.5 V a side, full scale +-1.5 V |
+| VREFP, VREFN | in | 1.5 V reference and its return |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | in | 3.2 MHz conversion clock |
+| RST_N | in | asynchronous reset, active low |
+| EN | in | high converts; low holds the switches open and turns the preamp bias off |
+| ROT_MODE[1:0] | in | rotation mode |
+| ORD_WE, ORD_ADDR[5:0], ORD_WDATA[5:0] | in | order register write, ignored while EN is high |
+| ORD_RDATA[5:0] | out | order register entry at ORD_ADDR |
+| ORD_OK | out | the register holds a permutation |
+| DOUT[9:0], DVALID | out | offset-binary code and its one-cycle strobe |
+
+In SPICE the converter is `sortdac` in `design/sortdac.spice`, with `sortdac_analog` (every analog block as transistors) and `sar_logic` (the SystemVerilog logic through d_cosim and Verilator, `design/sar_logic.spice`) below it.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| design/ | xschem leaf cells and the SPICE levels above them |
+| rtl/ | sar_logic and its d_cosim wrapper |
+| benches/ | ngspice benches and the conversion bench's host |
+| tools/ | unit measurement, order builder, top netlist writer |
+| signoff/ | sortdac.toml, the locked limits, the pending list |
+| tests/ | pytest and logic tests; tests/cases/ holds the project's own inputs |
+| doc/ | design review, design failure notes |
