@@ -7,9 +7,13 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test clean
+.PHONY: all netlists rtl test convert clean
 
 all: netlists rtl
+
+# eight DC inputs at tt
+convert: all
+	signoff sim signoff/sortdac.toml conversion --corner tt
 
 # tests and sign-off
 test: all

@@ -123,7 +123,7 @@ echo "code_854 = $&code6"
 meas tran code7 find code at=82000n
 let errors[7] = abs(code7 - 992)
 echo "code_992 = $&code7"
-let error_lsb = vecmax(errors)
+let error_lsb = floor(vecmax(errors) + 0.5)
 echo "error_lsb = $&error_lsb"
 end
 .endc

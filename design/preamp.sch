@@ -24,22 +24,22 @@ C {devices/lab_pin.sym} 720 30 0 0 {name=l6 lab=TAIL}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l7 lab=INN}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l8 lab=VSS}
 T {W=5 L=0.5: matched to M1} 740 40 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M3 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M3 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l11 lab=NBIAS}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l12 lab=VSS}
-T {W=8 L=2: tail, 4 x the reference diode for about 7.8 uA, low Vdsat at ss_cold} 1440 40 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R1 L=190 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {W=16 L=2: tail, 8 x the reference diode for about 15.6 uA, low Vdsat at ss_cold} 1440 40 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R1 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l14 lab=OUTN}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l15 lab=VSS}
-T {L=190: about 210 kOhm load, gain about 13, output common mode about 1.1 V at tt} 2140 40 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 250 0 0 {name=R2 L=190 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L=95: about 105 kOhm load, gain about 13, output common mode about 1.1 V at tt} 2140 40 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 250 0 0 {name=R2 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l17 lab=OUTP}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l18 lab=VSS}
-T {L=190: matched to R1} 40 290 0 0 0 0.2 0.2 {}
+T {L=95: matched to R1} 40 290 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 250 0 0 {name=C4 W=5.3 L=5.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l19 lab=OUTP}
 C {devices/lab_pin.sym} 700 280 0 0 {name=l20 lab=VSS}

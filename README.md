@@ -13,7 +13,21 @@ CLK, RST_N, EN, ROT_MODE, ORD_* --> [sar_logic: sar_ctrl, order_reg, unit_map] -
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells as netlisted from xschem, with estimated wire loads), simulated by `signoff sim signoff/sortdac.toml BENCH --corner CORNER` on the corner named, with mismatch off unless samples are given. Nothing here is from a drawn or extracted layout yet, and nothing is from the real-number model.
+
+| Row | Limit | Figure | Bench and corner |
+|---|---|---|---|
+| comparator_noise | at most 400 uV | 247 uV (worst; 216 to 247 uV) | comparator_noise at tt, ss_cold, ss_hot, ff_cold, ff_hot (estimate from .noise) |
+| comparator_offset | sigma at most 6 mV | 2.67 mV | comparator_offset at tt, 30 seeded samples |
+| comparator_decision | at most 15 ns | 0.64 ns | comparator_decision at ss_cold |
+| dac_settling | at most 60 ns | 21.4 ns | dac_settling at ss_hot |
+| conversion_typical | at most 2 LSB | 0 LSB | conversion at tt |
+| conversion | at most 2 LSB | 0 LSB at every corner | conversion at tt, ss_cold, ss_hot, ff_cold, ff_hot |
+| power | at most 100 uW | 38.5 uW (32.5 uW supply, 6.0 uW reference) | power at tt |
+| sampling_error (project row) | at most 0.25 LSB | 0.058 LSB at tt, 0.056 LSB at ss_cold | sampling_error |
+| sndr, model_agreement, sorting rows, logic rows | | not built yet | see `signoff/pending` |
+
+The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes. The power figure covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice.
 
 ## Use
 
@@ -22,8 +36,7 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, 
 Convert the eight DC inputs at the typical corner and print their codes:
 
 ```
-make all
-signoff sim signoff/sortdac.toml conversion --corner tt
+make convert
 ```
 
 Run the tests and the whole sign-off (this is what CI runs):
