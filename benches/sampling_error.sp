@@ -42,11 +42,15 @@ ven EN 0 {vdd}
 * Take the common mode from the resistor string
 xstring VREFP 0 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 0 rstring
 
-* Hold the LSB units on one tap voltage through about 25k
-* The tap mux stands here as a poly resistor until the sub-DAC is wired in.
-vtap tap 0 0.75
-xrtapp tap BLP 0 sky130_fd_pr__res_high_po_0p35 L=24 mult=1 m=1
-xrtapn tap BLN 0 sky130_fd_pr__res_high_po_0p35 L=24 mult=1 m=1
+* Hold the LSB units on tap 8 through the tap muxes
+vselon selon 0 {vdd}
+vseloff seloff 0 0
+xmuxp T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 0
++ seloff seloff seloff seloff seloff seloff seloff selon seloff seloff seloff seloff seloff seloff seloff seloff
++ BLP VDD 0 tap_mux
+xmuxn T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VREFP
++ seloff seloff seloff seloff seloff seloff seloff selon seloff seloff seloff seloff seloff seloff seloff seloff
++ BLN VDD 0 tap_mux
 
 * Build both sides of the sampling path
 xbootp VINP BUSP SAMPLE BOOTP VDD 0 bootstrap_switch

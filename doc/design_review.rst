@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below has the case that fails, its severity, the fix taken into the design and the test or run that covers it. Findings marked *not built yet* are held in ``signoff/pending`` until their part lands.
+Each finding against the plan is listed with the case that fails, its severity, the fix taken into the design and the test or run that covers it. The first set was worked out by reading and short behavioural calculations before any circuit existed, and the second by reading the plan and the specification. Findings marked *not built yet* wait in ``signoff/pending`` for their part.
 
 First review
 ------------
@@ -68,5 +68,5 @@ Second review
      - Covered by
    * - At ss_cold, 1.62 V, with VINP passing 1.0 V, a unit input switch gated from SAMPLE has 0.62 V of gate drive and lags the input, which distorts a moving input while DC inputs still settle.
      - serious
-     - Each unit driver's input switch is gated by its side's bootstrapped gate (BOOT), so it sees the full supply as gate drive at every input level.
-     - The sampling_error bench, a -1 dBFS 10 kHz input at every corner.
+     - Each unit driver's input switch is gated by its side's bootstrapped gate (BOOT), so it sees the full supply as gate drive at every input level. The case held: the sampling_error bench at ss_cold gave 57 LSB with the input switch changed to a minimum nfet_01v8 gated by SAMPLE (a scratch copy of the run), and gives 0.056 LSB with BOOT.
+     - The project row sampling_error (at most 0.25 LSB), a -1 dBFS 10 kHz input at every corner.

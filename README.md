@@ -20,7 +20,7 @@ Every figure below is from the schematic (leaf cells as netlisted from xschem, w
 | comparator_noise | at most 400 uV | 247 uV (worst; 216 to 247 uV) | comparator_noise at tt, ss_cold, ss_hot, ff_cold, ff_hot (estimate from .noise) |
 | comparator_offset | sigma at most 6 mV | 2.67 mV | comparator_offset at tt, 30 seeded samples |
 | comparator_decision | at most 15 ns | 0.64 ns | comparator_decision at ss_cold |
-| dac_settling | at most 60 ns | 21.4 ns | dac_settling at ss_hot |
+| dac_settling | at most 60 ns | 21.8 ns | dac_settling at ss_hot |
 | conversion_typical | at most 2 LSB | 0 LSB | conversion at tt |
 | conversion | at most 2 LSB | 0 LSB at every corner | conversion at tt, ss_cold, ss_hot, ff_cold, ff_hot |
 | power | at most 100 uW | 38.5 uW (32.5 uW supply, 6.0 uW reference) | power at tt |
