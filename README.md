@@ -13,7 +13,7 @@ CLK, RST_N, EN, ROT_MODE, ORD_* --> [sar_logic: sar_ctrl, order_reg, unit_map] -
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as netlisted from xschem, with estimated wire loads), simulated by `signoff sim signoff/sortdac.toml BENCH --corner CORNER` on the corner named, with mismatch off unless samples are given. Nothing here is from a drawn or extracted layout yet, and nothing is from the real-number model.
+Every figure below is from the schematic (leaf cells as netlisted from xschem, with estimated wire loads), taken from the CI run of `signoff run signoff/sortdac.toml` on commit 33db21b (verdict SIGNOFF OPEN), with mismatch off unless samples are given. Nothing here is from a drawn or extracted layout yet, and nothing is from the real-number model.
 
 | Row | Limit | Figure | Bench and corner |
 |---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below is from the schematic (leaf cells as netlisted from xschem, w
 | conversion_typical | at most 2 LSB | 0 LSB | conversion at tt |
 | conversion | at most 2 LSB | 0 LSB at every corner | conversion at tt, ss_cold, ss_hot, ff_cold, ff_hot |
 | power | at most 100 uW | 38.5 uW (32.5 uW supply, 6.0 uW reference) | power at tt |
-| sampling_error (project row) | at most 0.25 LSB | 0.058 LSB at tt, 0.056 LSB at ss_cold | sampling_error |
+| sampling_error (project row) | at most 0.25 LSB | 0.069 LSB (worst; 0.046 to 0.069 LSB) | sampling_error at tt, ss_cold, ss_hot, ff_cold, ff_hot |
 | sndr, model_agreement, sorting rows, logic rows | | not built yet | see `signoff/pending` |
 
 The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes. The power figure covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice.
