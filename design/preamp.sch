@@ -29,12 +29,12 @@ C {devices/lab_pin.sym} 1420 -30 0 0 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l11 lab=NBIAS}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l12 lab=VSS}
-T {W=16 L=2: tail, 8 x the reference diode for about 15.6 uA, low Vdsat at ss_cold} 1440 40 0 0 0 0.2 0.2 {}
+T {W=16 L=2: tail, 8 x the reference diode, about 13 uA at tt, low Vdsat at ss_cold} 1440 40 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R1 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l14 lab=OUTN}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l15 lab=VSS}
-T {L=95: about 105 kOhm load, gain about 13, output common mode about 1.1 V at tt} 2140 40 0 0 0 0.2 0.2 {}
+T {L=95: about 95 kOhm load, gain about 10.6 and output common mode about 1.17 V at tt} 2140 40 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 250 0 0 {name=R2 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l17 lab=OUTP}
@@ -43,7 +43,7 @@ T {L=95: matched to R1} 40 290 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 250 0 0 {name=C4 W=5.3 L=5.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l19 lab=OUTP}
 C {devices/lab_pin.sym} 700 280 0 0 {name=l20 lab=VSS}
-T {W=L=5.3: about 60 fF, holds StrongARM kickback, output pole near 12 MHz} 740 290 0 0 0 0.2 0.2 {}
+T {W=L=5.3: about 60 fF, holds StrongARM kickback, output pole near 26 MHz} 740 290 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 250 0 0 {name=C5 W=5.3 L=5.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 220 0 0 {name=l21 lab=OUTN}
 C {devices/lab_pin.sym} 1400 280 0 0 {name=l22 lab=VSS}
