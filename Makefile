@@ -7,9 +7,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test convert clean
+.PHONY: all netlists rtl layout layout-png test convert clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # eight DC inputs at tt
 convert: all
@@ -20,6 +20,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-test
 	signoff run signoff/sortdac.toml
+	signoff run signoff/cdac_array.toml
 
 # leaf netlists
 netlists: $(NETLISTS)
@@ -31,6 +32,24 @@ build/netlist/%.spice: design/%.sch
 
 clean:
 	rm -rf build
+
+# capacitor array layout and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/cdac_array.gds
+
+build/layout/cdac_array.gds: layout/cdac_array.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/cdac_array.log 2>&1 \
+		|| { cat build/layout/cdac_array.log; exit 1; }
+	@grep '^cdac_array:' build/layout/cdac_array.log
+	@test -s $@
+
+layout-png: build/layout/cdac_array.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/plots/cdac_array.png \
+		--caption "cdac_array as drawn by layout/cdac_array.tcl, picture by tools/layout_png.py"
 
 # SAR logic, its d_cosim libraries and its testbench
 LOGIC_RTL := rtl/sar_logic.sv rtl/sar_ctrl.sv rtl/order_reg.sv rtl/unit_map.sv rtl/clock_gate.sv

@@ -1,5 +1,18 @@
 DAC half-scale settling
 
+* Take the blocks around the array from their schematics
+* The models configuration lists these cells and supplies its own copies in
+* their place, and the array's own configuration lists the array alone.
+.include build/netlist/bootstrap_switch.spice
+.include build/netlist/top_switch.spice
+.include build/netlist/unit_driver.spice
+.include build/netlist/rstring.spice
+.include build/netlist/tap_mux.spice
+.include build/netlist/preamp.spice
+.include build/netlist/comparator_bias.spice
+.include build/netlist/strongarm.spice
+.include build/netlist/sr_latch.spice
+
 * Feed the supply and the reference
 vsupply supply 0 {vdd}
 rsupply supply VDD 1

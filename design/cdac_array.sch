@@ -18,15 +18,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CL W=1 L=1 MF=1 model=cap_mim_
 C {devices/lab_pin.sym} 300 -30 0 0 {name=p7 lab=TOP}
 C {devices/lab_pin.sym} 300 30 0 0 {name=p8 lab=BL}
 T {LSB unit: same size, fed by the tap mux} 340 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 200 0 0 {name=CWT value=20f}
-C {devices/lab_pin.sym} 0 170 0 0 {name=p9 lab=TOP}
-C {devices/lab_pin.sym} 0 230 0 0 {name=p10 lab=VSS}
-T {wire estimate: met4 top-plate grid over 65 units and the run to the comparator} 40 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 200 0 0 {name=CWB[63:0] value=1f}
-C {devices/lab_pin.sym} 300 170 0 0 {name=p11 lab=B[63:0]}
-C {devices/lab_pin.sym} 300 230 0 0 {name=p12 lab=VSS}
-T {wire estimate: met2 bottom-plate lead from its driver, per unit} 340 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 200 0 0 {name=CWL value=1f}
-C {devices/lab_pin.sym} 600 170 0 0 {name=p13 lab=BL}
-C {devices/lab_pin.sym} 600 230 0 0 {name=p14 lab=VSS}
-T {wire estimate: LSB bottom-plate lead} 640 190 0 0 0.2 0.2 {}
+T {VSS ties both plates of the dummy units in the layout. Wire loads come from the extraction.} 0 80 0 0 0.2 0.2 {}
