@@ -1,8 +1,8 @@
 DAC half-scale settling
 
 * Take the blocks around the array from their schematics
-* The models configuration lists these cells and supplies its own copies in
-* their place, and the array's own configuration lists the array alone.
+* signoff replaces a cell that its configuration lists, so these lines count
+* only in signoff/cdac_array.toml, which lists the array alone.
 .include build/netlist/bootstrap_switch.spice
 .include build/netlist/top_switch.spice
 .include build/netlist/unit_driver.spice

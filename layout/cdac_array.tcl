@@ -118,8 +118,10 @@ for {set j 0} {$j <= 5} {incr j} {
     for {set i 0} {$i <= 10} {incr i} {
         if {$j == 5 && $i >= 5} continue
         foreach turned {0 1} {
+            set place [expr {$turned ? "[expr {10 - $i}],[expr {10 - $j}]" : "$i,$j"}]
             if {[info exists slot_at($i,$j)]} {
                 set slot [expr {$slot_at($i,$j) + $turned}]
+                set map($place) $slot
                 unit $i $j [expr {$j - 1}] $turned
                 lead $i [lindex $leads [expr {$j - 1}]] "B\[$slot\]" [expr {64 - $slot}] $turned
             } elseif {$j == 5 || ($i == 0 && $j == 4) || ($i == 10 && $j == 4)} {
@@ -132,8 +134,18 @@ for {set j 0} {$j <= 5} {incr j} {
     }
 }
 unit 5 5 3 0 0
+set map(5,5) L
 incr drawn
 puts "cdac_array: $drawn units"
+
+# Print the slot map, north row first (d for a dummy, L for the LSB unit)
+for {set j 10} {$j >= 0} {incr j -1} {
+    set row {}
+    for {set i 0} {$i <= 10} {incr i} {
+        lappend row [format %3s [expr {[info exists map($i,$j)] ? $map($i,$j) : "d"}]]
+    }
+    puts "cdac_array: row $j [join $row {}]"
+}
 
 # Lead the LSB unit down the centre column
 set lsb_x [expr {$centre_x + [lindex $leads end]}]
