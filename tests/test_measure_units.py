@@ -76,6 +76,24 @@ def test_factor_of_two_is_seen(tmp_path, unit):
         assert shared[side][unit] / shared[side][unit - 1] == pytest.approx(2.0, rel=1e-5)
 
 
+def test_extracted_parasitics(tmp_path):
+    # fringe from each bottom plate to the top counts with its unit, bottom-to-bottom and bottom-to-ground do not
+    print("ideal capacitors with parasitics as extraction gives them")
+    values = steps("ascending")
+    ports = " ".join(f"b{u}" for u in reversed(range(64)))
+    lines = [f".subckt cdac_array top {ports} bl vss"]
+    lines += [f"c{u} top b{u} {value}f" for u, value in enumerate(values)]
+    lines += [f"cfringe{u} b{u} top {0.01 * (u % 3)}f" for u in range(64)]
+    lines += [f"cside{u} b{u} b{u + 1} 0.2f" for u in range(63)]
+    lines += [f"cground{u} b{u} vss 0.5f" for u in range(64)]
+    lines += [f"cl top bl {LSB_FF}f", f"cwire top vss {WIRE_FF}f", ".ends"]
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    shared, held, _ = measure_units.measure(netlist, tmp_path / "run", header=IDEAL)
+    coupled = [value + 0.01 * (u % 3) for u, value in enumerate(values)]
+    check_known(shared, held, coupled)
+
+
 def test_mismatch_draws_on_kit_units(tmp_path):
     print("kit MIM units with mismatch on, seed 7")
     netlist = kit_array(tmp_path / "kit.spice")
