@@ -170,6 +170,9 @@ xdacn TOPN BOTN63 BOTN62 BOTN61 BOTN60 BOTN59 BOTN58 BOTN57 BOTN56 BOTN55 BOTN54
 * reference string
 xstring VREFP VREFN T15 T14 T13 T12 T11 T10 T9 VCM T7 T6 T5 T4 T3 T2 T1 VSS rstring
 
+* reference decoupling
+xdecap VREFP VREFN VSS ref_decap
+
 * LSB tap muxes
 xmuxp T15 T14 T13 T12 T11 T10 T9 VCM T7 T6 T5 T4 T3 T2 T1 VREFN TAP15 TAP14 TAP13 TAP12 TAP11 TAP10
 + TAP9 TAP8 TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 TAP0 BLP AVDD VSS tap_mux

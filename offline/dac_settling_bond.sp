@@ -31,8 +31,9 @@ vhalf half 0 {vdd/2}
 vclock CMPCLK 0 0
 ven EN 0 {vdd}
 
-* Take the common mode from the resistor string
+* Take the common mode from the resistor string, decoupled on chip
 xstring VREFP VREFN T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 0 rstring
+xdecap VREFP VREFN 0 ref_decap
 
 * Hold the LSB units on tap 8 through the tap muxes
 vselon selon 0 {vdd}

@@ -43,6 +43,9 @@ def analog_core():
     lines += ["* reference string",
               "xstring VREFP VREFN " + " ".join(tap[i] for i in reversed(range(1, TAPS))) + " VSS rstring", ""]
 
+    lines += ["* reference decoupling",
+              "xdecap VREFP VREFN VSS ref_decap", ""]
+
     # the N mux input i is wired to tap 16 - i
     p_inputs = " ".join(tap[i] for i in reversed(range(TAPS)))
     n_inputs = " ".join(tap[TAPS - i] for i in reversed(range(TAPS)))
