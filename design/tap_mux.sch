@@ -11,18 +11,18 @@ C {devices/ipin.sym} -200 -120 0 0 {name=p2 lab=SEL[15:0]}
 C {devices/iopin.sym} -200 -80 0 0 {name=p3 lab=OUT}
 C {devices/iopin.sym} -200 -40 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -200 0 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN[15:0] W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN[15:0] W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=p6 lab=T[15:0]}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p7 lab=SEL[15:0]}
 C {devices/lab_pin.sym} 20 30 0 0 {name=p8 lab=OUT}
 C {devices/lab_pin.sym} 20 0 0 0 {name=p9 lab=VSS}
-T {W=0.42 L=0.15: minimum; the tap source is up to 100 kohm, so Ron is irrelevant and junctions stay small} 50 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MP[15:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {low threshold: standard devices barely conduct at the middle taps at ss_cold, where tap 8 took 55 ns to settle. W=0.42 L=0.15: minimum, the tap source is up to 100 kohm} 50 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MP[15:0] W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 0 {name=p10 lab=T[15:0]}
 C {devices/lab_pin.sym} -20 150 0 0 {name=p11 lab=SELB[15:0]}
 C {devices/lab_pin.sym} 20 180 0 0 {name=p12 lab=OUT}
 C {devices/lab_pin.sym} 20 150 0 0 {name=p13 lab=VDD}
-T {W=0.42: passes the upper taps that the nMOS can't} 50 140 0 0 0.2 0.2 {}
+T {passes the upper taps that the nMOS can't. L=0.35: the shortest low-threshold pMOS} 50 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MIP[15:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=p14 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=p15 lab=SEL[15:0]}
