@@ -26,8 +26,8 @@ FIRST_READ_NS = 302.5
 SECOND_READ_NS = 615.0
 TAIL_NS = 781.25
 
-# Phase of the first sampling instant, chosen so that every held value lies at least a quarter unit from
-# the trials that bracket it, and the first sample sits 4.6 degrees past the rising zero crossing.
+# Phase of the first sampling instant, chosen so that every sample lies at least a fifth of a unit inside
+# the trials that bracket it, and the first sits 4.6 degrees past the rising zero crossing.
 FIRST_PHASE_DEG = 4.6
 
 GROUPS = [("u32", 32), ("u16", 16), ("u8", 8), ("u4", 4), ("u2", 2), ("u1a", 1)]
