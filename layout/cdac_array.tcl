@@ -190,6 +190,37 @@ foreach turned {0 1} {
 shape metal4 $west -0.425 [expr {$west + 0.33}] -0.095
 pin VSS metal4 66
 
+# Tie the substrate under the array to VSS with a tap ring outside the pins
+# Without it the substrate is a node of its own in the extraction, reached
+# only through capacitors, and the plates' capacitance to it floats.
+set ring_width 0.6
+set ring_west [expr {$west - 0.9}]
+set ring_south [expr {$end - 0.7}]
+set ring_east [expr {2 * $centre_x - $ring_west}]
+set ring_north [expr {2 * $centre_y - $ring_south}]
+set inset 0.13
+foreach turned {0 1} {
+    foreach layer {psubstratepdiff locali} {
+        shape $layer $ring_west $ring_south $ring_east [expr {$ring_south + $ring_width}] $turned
+        shape $layer $ring_west $ring_south [expr {$ring_west + $ring_width}] $ring_north $turned
+    }
+    shape psubstratepcontact [expr {$ring_west + $ring_width + $inset}] [expr {$ring_south + $inset}] \
+        [expr {$ring_east - $ring_width - $inset}] [expr {$ring_south + $ring_width - $inset}] $turned
+    shape psubstratepcontact [expr {$ring_west + $inset}] [expr {$ring_south + $inset}] \
+        [expr {$ring_west + $ring_width - $inset}] [expr {$ring_north - $inset}] $turned
+}
+
+# Stack the ring up to the VSS bar at the west end of row 0
+set stack_x0 $ring_west
+set stack_x1 [expr {$ring_west + $ring_width}]
+shape metal4 $stack_x0 -0.425 $west -0.095
+foreach layer {metal1 metal2 metal3 metal4} {
+    shape $layer $stack_x0 -0.56 $stack_x1 0.04
+}
+foreach layer {viali via1 via2 via3} {
+    shape $layer [expr {$stack_x0 + 0.1}] -0.46 [expr {$stack_x1 - 0.1}] -0.06
+}
+
 # Check and write the cell
 drc style drc(full)
 drc on
