@@ -212,6 +212,16 @@ def test_draw_check():
         measure_units.check_draws({}, 0.5)
 
 
+def test_listing_without_multiplier():
+    # extracted devices carry no m, so ngspice prints none
+    values = [2.65e-15 * (1 + 1e-3 * i) for i in range(130)]
+    text = "\n".join(f"  3540 : c.xp.x{i}.c1 topp bp{i % 64} c=    {v:.15e}   " for i, v in enumerate(values))
+    devices = measure_units.parse_capacitors(text + "\n")
+    assert len(devices) == 130
+    assert all(copies == 1.0 for _, copies in devices.values())
+    assert measure_units.check_draws(devices, 1.0) == (130, 130)
+
+
 def sets_with(differences):
     """Equal held values, and shared values with the given relative differences on some units."""
     held = {side: [2.65] * 64 for side in "PN"}

@@ -43,7 +43,7 @@ KIT_INCLUDES = [
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^\s*((?:step|held)_[pn]\d+|mismatch_on)\s*=\s*({NUMBER})\s*$")
-MIM_LISTING = re.compile(rf"^\s*\d+\s*:\s*(c\.x[pn]\.\S+\.c1)\s+\S+\s+\S+\s+c=\s*({NUMBER})\s+m=\s*({NUMBER})\s*$")
+MIM_LISTING = re.compile(rf"^\s*\d+\s*:\s*(c\.x[pn]\.\S+\.c1)\s+\S+\s+\S+\s+c=\s*({NUMBER})(?:\s+m=\s*({NUMBER}))?\s*$")
 
 
 class MeasureError(RuntimeError):
@@ -190,7 +190,9 @@ def parse_capacitors(text):
     for line in text.splitlines():
         match = MIM_LISTING.match(line)
         if match:
-            devices[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+            # An extracted device line carries no m, which ngspice then leaves out of the listing.
+            copies = float(match.group(3)) if match.group(3) is not None else 1.0
+            devices[match.group(1)] = (float(match.group(2)), copies)
     return devices
 
 
