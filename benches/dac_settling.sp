@@ -12,6 +12,7 @@ DAC half-scale settling
 .include build/netlist/comparator_bias.spice
 .include build/netlist/strongarm.spice
 .include build/netlist/sr_latch.spice
+.include build/netlist/ref_decap.spice
 
 * Feed the supply and the reference
 vsupply supply 0 {vdd}
@@ -20,6 +21,9 @@ csupply VDD 0 1n
 vreference reference 0 1.5
 rreference reference VREFP 50
 creference VREFP 0 100p
+
+* Decouple the reference on chip, as the converter top does
+xdecap VREFP 0 0 ref_decap
 
 * Drive both inputs at mid-scale through the source resistance
 vinp inp_source 0 0.75

@@ -8,6 +8,9 @@ vreference reference 0 1.5
 rreference reference VREFP 50
 creference VREFP 0 100p
 
+* Decouple the reference on chip, as the converter top does
+xdecap VREFP 0 0 ref_decap
+
 * Drive a -1 dBFS, 10 kHz sine through the source resistance
 * The phase puts the first sampling instant at 36 degrees, so the seven frames step by 18 degrees over the peak
 * with slopes of both signs.

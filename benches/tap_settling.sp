@@ -8,6 +8,9 @@ vreference reference 0 1.5
 rreference reference VREFP 50
 creference VREFP 0 100p
 
+* Decouple the reference on chip, as the converter top does
+xdecap VREFP 0 0 ref_decap
+
 * Place the frame: the first tap change at the hold edge, one a clock cycle after it, and a second
 * conversion ten cycles later
 .param cycle=312.5n edge=100p ta=1156.25n tb={ta+10*cycle}
