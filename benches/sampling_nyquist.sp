@@ -9,31 +9,34 @@ vreference reference 0 1.5
 rreference reference VREFP 50
 creference VREFP 0 100p
 
-* Drive a -1 dBFS sine of 3 cycles in 7 frames (85.7143 kHz) through the source resistance
-* The sampling instants step by 154.286 degrees from 4.6 degrees, so they cover the whole period.
-vinp inp_source 0 SIN(0.75 0.668438 85714.285714 0 0 302.8842)
+* Decouple the reference on chip, as the converter top does
+xdecap VREFP 0 0 ref_decap
+
+* Drive a -1 dBFS sine of 7 cycles in 15 frames (93.3333 kHz) through the source resistance
+* The sampling instants step by 168.000 degrees from 73.6 degrees, so they cover the whole period.
+vinp inp_source 0 SIN(0.75 0.668438 93333.333333 0 0 6.3983)
 rinp inp_source VINP 1k
-vinn inn_source 0 SIN(0.75 -0.668438 85714.285714 0 0 302.8842)
+vinn inn_source 0 SIN(0.75 -0.668438 93333.333333 0 0 6.3983)
 rinn inn_source VINN 1k
 
 * Stand in for the logic's bridge outputs, with 100 ps edges
 * Each frame holds a trial just below the input from the fall of SAMPLE, and one more P unit from the next
 * clock edge brackets the input from above.
-vsample SAMPLE 0 PWL(0 0 437.50n 0 437.60n {vdd} 2156.25n {vdd} 2156.35n 0 5437.50n 0 5437.60n {vdd} 7156.25n {vdd} 7156.35n 0 10437.50n 0 10437.60n {vdd} 12156.25n {vdd} 12156.35n 0 15437.50n 0 15437.60n {vdd} 17156.25n {vdd} 17156.35n 0 20437.50n 0 20437.60n {vdd} 22156.25n {vdd} 22156.35n 0 25437.50n 0 25437.60n {vdd} 27156.25n {vdd} 27156.35n 0 30437.50n 0 30437.60n {vdd} 32156.25n {vdd} 32156.35n 0)
-vtopen TOPEN 0 PWL(0 0 437.50n 0 437.60n {vdd} 2000.00n {vdd} 2000.10n 0 5437.50n 0 5437.60n {vdd} 7000.00n {vdd} 7000.10n 0 10437.50n 0 10437.60n {vdd} 12000.00n {vdd} 12000.10n 0 15437.50n 0 15437.60n {vdd} 17000.00n {vdd} 17000.10n 0 20437.50n 0 20437.60n {vdd} 22000.00n {vdd} 22000.10n 0 25437.50n 0 25437.60n {vdd} 27000.00n {vdd} 27000.10n 0 30437.50n 0 30437.60n {vdd} 32000.00n {vdd} 32000.10n 0)
-vuppu32 up_p_u32 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0)
-vuppu16 up_p_u16 0 PWL(0 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd})
-vuppu8 up_p_u8 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0)
-vuppu4 up_p_u4 0 PWL(0 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0)
-vuppu2 up_p_u2 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0)
-vuppu1a up_p_u1a 0 PWL(0 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd})
-vuppu1b up_p_u1b 0 PWL(0 0 2468.75n 0 2468.85n {vdd} 5437.50n {vdd} 5437.60n 0 7468.75n 0 7468.85n {vdd} 10437.50n {vdd} 10437.60n 0 12468.75n 0 12468.85n {vdd} 15437.50n {vdd} 15437.60n 0 17468.75n 0 17468.85n {vdd} 20437.50n {vdd} 20437.60n 0 22468.75n 0 22468.85n {vdd} 25437.50n {vdd} 25437.60n 0 27468.75n 0 27468.85n {vdd} 30437.50n {vdd} 30437.60n 0 32468.75n 0 32468.85n {vdd})
-vupnu32 up_n_u32 0 PWL(0 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 32156.25n 0 32156.35n {vdd})
-vupnu16 up_n_u16 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0)
-vupnu8 up_n_u8 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd})
-vupnu4 up_n_u4 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 32156.25n 0 32156.35n {vdd})
-vupnu2 up_n_u2 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 32156.25n 0 32156.35n {vdd})
-vupnu1a up_n_u1a 0 PWL(0 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0)
+vsample SAMPLE 0 PWL(0 0 437.50n 0 437.60n {vdd} 2156.25n {vdd} 2156.35n 0 5437.50n 0 5437.60n {vdd} 7156.25n {vdd} 7156.35n 0 10437.50n 0 10437.60n {vdd} 12156.25n {vdd} 12156.35n 0 15437.50n 0 15437.60n {vdd} 17156.25n {vdd} 17156.35n 0 20437.50n 0 20437.60n {vdd} 22156.25n {vdd} 22156.35n 0 25437.50n 0 25437.60n {vdd} 27156.25n {vdd} 27156.35n 0 30437.50n 0 30437.60n {vdd} 32156.25n {vdd} 32156.35n 0 35437.50n 0 35437.60n {vdd} 37156.25n {vdd} 37156.35n 0 40437.50n 0 40437.60n {vdd} 42156.25n {vdd} 42156.35n 0 45437.50n 0 45437.60n {vdd} 47156.25n {vdd} 47156.35n 0 50437.50n 0 50437.60n {vdd} 52156.25n {vdd} 52156.35n 0 55437.50n 0 55437.60n {vdd} 57156.25n {vdd} 57156.35n 0 60437.50n 0 60437.60n {vdd} 62156.25n {vdd} 62156.35n 0 65437.50n 0 65437.60n {vdd} 67156.25n {vdd} 67156.35n 0 70437.50n 0 70437.60n {vdd} 72156.25n {vdd} 72156.35n 0)
+vtopen TOPEN 0 PWL(0 0 437.50n 0 437.60n {vdd} 2000.00n {vdd} 2000.10n 0 5437.50n 0 5437.60n {vdd} 7000.00n {vdd} 7000.10n 0 10437.50n 0 10437.60n {vdd} 12000.00n {vdd} 12000.10n 0 15437.50n 0 15437.60n {vdd} 17000.00n {vdd} 17000.10n 0 20437.50n 0 20437.60n {vdd} 22000.00n {vdd} 22000.10n 0 25437.50n 0 25437.60n {vdd} 27000.00n {vdd} 27000.10n 0 30437.50n 0 30437.60n {vdd} 32000.00n {vdd} 32000.10n 0 35437.50n 0 35437.60n {vdd} 37000.00n {vdd} 37000.10n 0 40437.50n 0 40437.60n {vdd} 42000.00n {vdd} 42000.10n 0 45437.50n 0 45437.60n {vdd} 47000.00n {vdd} 47000.10n 0 50437.50n 0 50437.60n {vdd} 52000.00n {vdd} 52000.10n 0 55437.50n 0 55437.60n {vdd} 57000.00n {vdd} 57000.10n 0 60437.50n 0 60437.60n {vdd} 62000.00n {vdd} 62000.10n 0 65437.50n 0 65437.60n {vdd} 67000.00n {vdd} 67000.10n 0 70437.50n 0 70437.60n {vdd} 72000.00n {vdd} 72000.10n 0)
+vuppu32 up_p_u32 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 32156.25n 0 32156.35n {vdd} 35437.50n {vdd} 35437.60n 0 37156.25n 0 37156.35n {vdd} 40437.50n {vdd} 40437.60n 0 47156.25n 0 47156.35n {vdd} 50437.50n {vdd} 50437.60n 0 57156.25n 0 57156.35n {vdd} 60437.50n {vdd} 60437.60n 0 67156.25n 0 67156.35n {vdd} 70437.50n {vdd} 70437.60n 0)
+vuppu16 up_p_u16 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 42156.25n 0 42156.35n {vdd} 45437.50n {vdd} 45437.60n 0 47156.25n 0 47156.35n {vdd} 50437.50n {vdd} 50437.60n 0 57156.25n 0 57156.35n {vdd} 60437.50n {vdd} 60437.60n 0 67156.25n 0 67156.35n {vdd} 70437.50n {vdd} 70437.60n 0)
+vuppu8 up_p_u8 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 52156.25n 0 52156.35n {vdd} 55437.50n {vdd} 55437.60n 0 57156.25n 0 57156.35n {vdd} 60437.50n {vdd} 60437.60n 0 67156.25n 0 67156.35n {vdd} 70437.50n {vdd} 70437.60n 0)
+vuppu4 up_p_u4 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 37156.25n 0 37156.35n {vdd} 40437.50n {vdd} 40437.60n 0 42156.25n 0 42156.35n {vdd} 45437.50n {vdd} 45437.60n 0 62156.25n 0 62156.35n {vdd} 65437.50n {vdd} 65437.60n 0 67156.25n 0 67156.35n {vdd} 70437.50n {vdd} 70437.60n 0)
+vuppu2 up_p_u2 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 52156.25n 0 52156.35n {vdd} 55437.50n {vdd} 55437.60n 0 72156.25n 0 72156.35n {vdd})
+vuppu1a up_p_u1a 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 37156.25n 0 37156.35n {vdd} 40437.50n {vdd} 40437.60n 0 42156.25n 0 42156.35n {vdd} 45437.50n {vdd} 45437.60n 0 52156.25n 0 52156.35n {vdd} 55437.50n {vdd} 55437.60n 0 62156.25n 0 62156.35n {vdd} 65437.50n {vdd} 65437.60n 0 72156.25n 0 72156.35n {vdd})
+vuppu1b up_p_u1b 0 PWL(0 0 2468.75n 0 2468.85n {vdd} 5437.50n {vdd} 5437.60n 0 7468.75n 0 7468.85n {vdd} 10437.50n {vdd} 10437.60n 0 12468.75n 0 12468.85n {vdd} 15437.50n {vdd} 15437.60n 0 17468.75n 0 17468.85n {vdd} 20437.50n {vdd} 20437.60n 0 22468.75n 0 22468.85n {vdd} 25437.50n {vdd} 25437.60n 0 27468.75n 0 27468.85n {vdd} 30437.50n {vdd} 30437.60n 0 32468.75n 0 32468.85n {vdd} 35437.50n {vdd} 35437.60n 0 37468.75n 0 37468.85n {vdd} 40437.50n {vdd} 40437.60n 0 42468.75n 0 42468.85n {vdd} 45437.50n {vdd} 45437.60n 0 47468.75n 0 47468.85n {vdd} 50437.50n {vdd} 50437.60n 0 52468.75n 0 52468.85n {vdd} 55437.50n {vdd} 55437.60n 0 57468.75n 0 57468.85n {vdd} 60437.50n {vdd} 60437.60n 0 62468.75n 0 62468.85n {vdd} 65437.50n {vdd} 65437.60n 0 67468.75n 0 67468.85n {vdd} 70437.50n {vdd} 70437.60n 0 72468.75n 0 72468.85n {vdd})
+vupnu32 up_n_u32 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 42156.25n 0 42156.35n {vdd} 45437.50n {vdd} 45437.60n 0 52156.25n 0 52156.35n {vdd} 55437.50n {vdd} 55437.60n 0 62156.25n 0 62156.35n {vdd} 65437.50n {vdd} 65437.60n 0 72156.25n 0 72156.35n {vdd})
+vupnu16 up_n_u16 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 32156.25n 0 32156.35n {vdd} 35437.50n {vdd} 35437.60n 0 37156.25n 0 37156.35n {vdd} 40437.50n {vdd} 40437.60n 0 47156.25n 0 47156.35n {vdd} 50437.50n {vdd} 50437.60n 0 52156.25n 0 52156.35n {vdd} 55437.50n {vdd} 55437.60n 0 62156.25n 0 62156.35n {vdd} 65437.50n {vdd} 65437.60n 0 72156.25n 0 72156.35n {vdd})
+vupnu8 up_n_u8 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 32156.25n 0 32156.35n {vdd} 35437.50n {vdd} 35437.60n 0 37156.25n 0 37156.35n {vdd} 40437.50n {vdd} 40437.60n 0 42156.25n 0 42156.35n {vdd} 45437.50n {vdd} 45437.60n 0 57156.25n 0 57156.35n {vdd} 60437.50n {vdd} 60437.60n 0 62156.25n 0 62156.35n {vdd} 65437.50n {vdd} 65437.60n 0 72156.25n 0 72156.35n {vdd})
+vupnu4 up_n_u4 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd} 35437.50n {vdd} 35437.60n 0 52156.25n 0 52156.35n {vdd} 55437.50n {vdd} 55437.60n 0 67156.25n 0 67156.35n {vdd} 70437.50n {vdd} 70437.60n 0 72156.25n 0 72156.35n {vdd})
+vupnu2 up_n_u2 0 PWL(0 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd} 35437.50n {vdd} 35437.60n 0 37156.25n 0 37156.35n {vdd} 40437.50n {vdd} 40437.60n 0 42156.25n 0 42156.35n {vdd} 45437.50n {vdd} 45437.60n 0 62156.25n 0 62156.35n {vdd} 65437.50n {vdd} 65437.60n 0)
+vupnu1a up_n_u1a 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd} 35437.50n {vdd} 35437.60n 0 37156.25n 0 37156.35n {vdd} 40437.50n {vdd} 40437.60n 0 42156.25n 0 42156.35n {vdd} 45437.50n {vdd} 45437.60n 0 52156.25n 0 52156.35n {vdd} 55437.50n {vdd} 55437.60n 0 62156.25n 0 62156.35n {vdd} 65437.50n {vdd} 65437.60n 0)
 vupnu1b up_n_u1b 0 PWL(0 0)
 vclock CMPCLK 0 0
 ven EN 0 {vdd}
@@ -79,12 +82,12 @@ xcomparator TOPN TOPP CMPCLK EN CMP VDD 0 comparator
 
 .control
 set num_threads=1
-tran 5n 32.7813u
+tran 5n 72.7813u
 let diff = v(TOPP) - v(TOPN)
 let source = v(inp_source) - v(inn_source)
 
 * List each frame's lower trial in units, P minus N
-compose trial_units values 4 20 (-42) 54 (-57) 47 (-29)
+compose trial_units values 54 (-51) 43 (-35) 24 (-14) 1 10 (-22) 32 (-42) 48 (-54) 56 (-57)
 
 * Find each held value where the two trials cross zero, then fit the linear lag of the track RC
 * The frames cover the period with slopes of both signs, so the fit leaves the offset in the error.
@@ -94,7 +97,7 @@ let pass = 0
 let worst = 0
 while pass < 2
   let frame = 0
-  while frame < 7
+  while frame < 15
     let instant = 2000.05n + 5000n * frame
     let before = instant - 1n
     let after = instant + 1n
@@ -124,7 +127,7 @@ while pass < 2
   let pass = pass + 1
 end
 let lag_ns = lag * 1e9
-let input_khz = 85.7143
+let input_khz = 93.3333
 echo "input_khz = $&input_khz"
 echo "lag_ns = $&lag_ns"
 echo "error_lsb = $&worst"

@@ -6,8 +6,8 @@ import math
 import sys
 from pathlib import Path
 
-FRAMES = 7
-CYCLES = 3
+FRAMES = 15
+CYCLES = 7
 FRAME_NS = 5000.0
 CLOCK_NS = 312.5
 EDGE_NS = 0.1
@@ -26,9 +26,9 @@ FIRST_READ_NS = 302.5
 SECOND_READ_NS = 615.0
 TAIL_NS = 781.25
 
-# Phase of the first sampling instant, chosen so that every sample lies at least a fifth of a unit inside
-# the trials that bracket it, and the first sits 4.6 degrees past the rising zero crossing.
-FIRST_PHASE_DEG = 4.6
+# Phase of the first sampling instant, chosen so that every sample lies at least an eighth of a unit inside
+# the trials that bracket it, and one sits 1.6 degrees past the rising zero crossing.
+FIRST_PHASE_DEG = 73.6
 
 GROUPS = [("u32", 32), ("u16", 16), ("u8", 8), ("u4", 4), ("u2", 2), ("u1a", 1)]
 
@@ -115,6 +115,9 @@ def deck():
         "vreference reference 0 1.5",
         "rreference reference VREFP 50",
         "creference VREFP 0 100p",
+        "",
+        "* Decouple the reference on chip, as the converter top does",
+        "xdecap VREFP 0 0 ref_decap",
         "",
         f"* Drive a -1 dBFS sine of {CYCLES} cycles in {FRAMES} frames ({frequency / 1e3:.4f} kHz) through the source resistance",
         f"* The sampling instants step by {360 * CYCLES / FRAMES:.3f} degrees from {FIRST_PHASE_DEG} degrees, so they cover the whole period.",
