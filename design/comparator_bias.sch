@@ -26,18 +26,18 @@ C {devices/lab_pin.sym} 1420 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l10 lab=RTOP}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l11 lab=ENB}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l12 lab=VDD}
-T {W=1 L=0.15: supply switch, drop under 10 mV at 2 uA} 1440 40 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R1 L=560 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {W=1 L=0.15: supply switch, drop under 10 mV at 1 uA} 1440 40 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R1 L=1800 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l13 lab=RTOP}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l14 lab=NBIAS}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l15 lab=VSS}
-T {L=560: about 620 kOhm, 1.8 uA reference at tt} 2140 40 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M4 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {L=1800: about 1.8 MOhm, 0.8 uA reference at tt} 2140 40 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l16 lab=NBIAS}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l18 lab=NBIAS}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l19 lab=VSS}
-T {W=2 L=2: reference diode, 1/4 of the preamp tail} 40 290 0 0 0 0.2 0.2 {}
+T {W=1 L=4: reference diode, 1/8 of the preamp tail} 40 290 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 220 0 0 {name=l20 lab=NBIAS}
 C {devices/lab_pin.sym} 720 280 0 0 {name=l21 lab=VSS}
