@@ -89,24 +89,28 @@ noise v(xdut.prep, xdut.pren) vdiff dec 20 1 10g
 set preamp_noise = "$&onoise_total"
 
 * follow the StrongARM through one clock edge
-* The input pair integrates its noise on the drains XN and XP until the
-* cross-coupled NMOS turn on. Its input-referred share is then
-* 4kT gamma / integral(gm dt) over that window, with the reset kT/C of the
-* two drains added.
-save v(clk) v(vdd) v(xdut.prep) v(xdut.armp) v(xdut.xarm.xn) v(xdut.xarm.ps)
+* The input pair integrates its noise on the drains XN and XP until either
+* cross-coupled NMOS turns on. With G the mean gm integral of XM6 and XM7
+* over that window, its input-referred share is 4kT gamma / G, with the
+* reset kT/C of the two drains added.
+save v(clk) v(vdd) v(xdut.prep) v(xdut.armp) v(xdut.armn) v(xdut.xarm.xn) v(xdut.xarm.xp) v(xdut.xarm.ps)
 + @m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarm.xm8.msky130_fd_pr__nfet_01v8[vth]
++ @m.xdut.xarm.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xarm.xm7.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xarm.xm8.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xarm.xm9.msky130_fd_pr__nfet_01v8[vth]
 tran 1p 2n
-let gm_pair = @m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[gm]
-let id_pair = @m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[id]
-let turn_on = v(xdut.armp) - v(xdut.xarm.xn) - @m.xdut.xarm.xm8.msky130_fd_pr__nfet_01v8[vth]
+let gm_pair = 0.5 * (@m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xarm.xm7.msky130_fd_pr__nfet_01v8[gm])
+let id_pair = 0.5 * (@m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xarm.xm7.msky130_fd_pr__nfet_01v8[id])
+let drains = 0.5 * (v(xdut.xarm.xn) + v(xdut.xarm.xp))
+let turn_on_n = v(xdut.armp) - v(xdut.xarm.xn) - @m.xdut.xarm.xm8.msky130_fd_pr__nfet_01v8[vth]
+let turn_on_p = v(xdut.armn) - v(xdut.xarm.xp) - @m.xdut.xarm.xm9.msky130_fd_pr__nfet_01v8[vth]
+let turn_on = 0.5 * (turn_on_n + turn_on_p + abs(turn_on_n - turn_on_p))
 let half = 0.5 * v(vdd)[0]
 meas tran window_start when v(clk)=$&half rise=1
 meas tran window_end when turn_on=0 rise=1
 meas tran gm_integral integ gm_pair from=window_start to=window_end
 meas tran charge integ id_pair from=window_start to=window_end
-meas tran drain_start find v(xdut.xarm.xn) at=window_start
-meas tran drain_end find v(xdut.xarm.xn) at=window_end
+meas tran drain_start find drains at=window_start
+meas tran drain_end find drains at=window_end
 
 * take XM6's terminals where half of the gm integral is reached
 let gm_running = integ(gm_pair)
