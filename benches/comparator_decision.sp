@@ -21,12 +21,17 @@ vclk clk 0 pulse(0 {vdd} 400n 100p 100p 156.15n 312.5n)
 * follows a first trial of a full-scale input of the other sign, which puts
 * about 0.10 V and 1.40 V on the top plates. Trials change about 1 ns after
 * the falling CLK edge, as the logic applies them.
-vbotp botp 0 dc {vcm} ac 0.5 pwl(0 {vcm} 20n {vcm} 20.2n {vcm - full / 2} 557n {vcm - full / 2}
+vbotp botpsource 0 dc {vcm} ac 0.5 pwl(0 {vcm} 20n {vcm} 20.2n {vcm - full / 2} 557n {vcm - full / 2}
 + 557.2n {vcm + small / 2} 870n {vcm + small / 2} 870.2n {vcm + full / 2} 1182n {vcm + full / 2}
 + 1182.2n {vcm - small / 2})
-vbotn botn 0 dc {vcm} ac -0.5 pwl(0 {vcm} 20n {vcm} 20.2n {vcm + full / 2} 557n {vcm + full / 2}
+vbotn botnsource 0 dc {vcm} ac -0.5 pwl(0 {vcm} 20n {vcm} 20.2n {vcm + full / 2} 557n {vcm + full / 2}
 + 557.2n {vcm - small / 2} 870n {vcm - small / 2} 870.2n {vcm - full / 2} 1182n {vcm - full / 2}
 + 1182.2n {vcm + small / 2})
+* unit drivers of a side, 64 of about 5 kOhm in parallel
+* Ideal sources straight on the array stopped ngspice with a timestep too small
+* at ff with high passives.
+rbotp botpsource botp 100
+rbotn botnsource botn 100
 carrayp botp inp 172f
 carrayn botn inn 172f
 cstrayp inp 0 45f
