@@ -1,7 +1,5 @@
 StrongARM input noise, seeded transient against the estimate
 
-.include design/comparator.spice
-
 * The inputs sit at common, the preamp output common mode, 1.115 V at tt (the
 * comparator_headroom operating point). Pass another corner's value with --at.
 .param common=1.115 overdrive=1m gamma=0 cycles=400
