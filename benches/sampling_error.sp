@@ -1,4 +1,5 @@
 Sampling error with a moving input
+* Written by tools/sampling_deck.py
 
 * Feed the supply and the reference
 vsupply supply 0 {vdd}
@@ -11,34 +12,33 @@ creference VREFP 0 100p
 * Decouple the reference on chip, as the converter top does
 xdecap VREFP 0 0 ref_decap
 
-* Drive a -1 dBFS, 10 kHz sine through the source resistance
-* The phase puts the first sampling instant at 36 degrees, so the seven frames step by 18 degrees over the peak
-* with slopes of both signs.
-vinp inp_source 0 SIN(0.75 0.668438 10k 0 0 28.800)
+* Drive a -1 dBFS sine of 10.0000 kHz through the source resistance
+* The 7 sampling instants step by 18.000 degrees from 36.0 degrees, so they straddle the peak.
+vinp inp_source 0 SIN(0.75 0.668438 10000.000000 0 0 28.7998)
 rinp inp_source VINP 1k
-vinn inn_source 0 SIN(0.75 -0.668438 10k 0 0 28.800)
+vinn inn_source 0 SIN(0.75 -0.668438 10000.000000 0 0 28.7998)
 rinn inn_source VINN 1k
 
 * Stand in for the logic's bridge outputs, with 100 ps edges
-* Each frame tracks for five clock cycles and opens the top switches. SAMPLE falls half a cycle later with a trial
-* just below the input, as a converter near its final code would hold it, and one cycle later one more unit
-* brackets the input from above.
+* Each frame holds a trial just below the input from the fall of SAMPLE, and one more P unit from the next
+* clock edge brackets the input from above. After the last frame each group is weighed against all smaller
+* groups together, each time from a top-plate reset, so that the run knows its own weights.
 vsample SAMPLE 0 PWL(0 0 437.50n 0 437.60n {vdd} 2156.25n {vdd} 2156.35n 0 5437.50n 0 5437.60n {vdd} 7156.25n {vdd} 7156.35n 0 10437.50n 0 10437.60n {vdd} 12156.25n {vdd} 12156.35n 0 15437.50n 0 15437.60n {vdd} 17156.25n {vdd} 17156.35n 0 20437.50n 0 20437.60n {vdd} 22156.25n {vdd} 22156.35n 0 25437.50n 0 25437.60n {vdd} 27156.25n {vdd} 27156.35n 0 30437.50n 0 30437.60n {vdd} 32156.25n {vdd} 32156.35n 0)
-vtopen TOPEN 0 PWL(0 0 437.50n 0 437.60n {vdd} 2000.00n {vdd} 2000.10n 0 5437.50n 0 5437.60n {vdd} 7000.00n {vdd} 7000.10n 0 10437.50n 0 10437.60n {vdd} 12000.00n {vdd} 12000.10n 0 15437.50n 0 15437.60n {vdd} 17000.00n {vdd} 17000.10n 0 20437.50n 0 20437.60n {vdd} 22000.00n {vdd} 22000.10n 0 25437.50n 0 25437.60n {vdd} 27000.00n {vdd} 27000.10n 0 30437.50n 0 30437.60n {vdd} 32000.00n {vdd} 32000.10n 0)
-vuppu32 up_p_u32 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd})
-vuppu16 up_p_u16 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd})
-vuppu8 up_p_u8 0 PWL(0 0 7468.75n 0 7468.85n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27468.75n 0 27468.85n {vdd} 30437.50n {vdd} 30437.60n 0)
-vuppu4 up_p_u4 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 7468.75n {vdd} 7468.85n 0 12468.75n 0 12468.85n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22468.75n 0 22468.85n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 27468.75n {vdd} 27468.85n 0)
-vuppu2 up_p_u2 0 PWL(0 0 2468.75n 0 2468.85n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 7468.75n {vdd} 7468.85n 0 12156.25n 0 12156.35n {vdd} 12468.75n {vdd} 12468.85n 0 17468.75n 0 17468.85n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 22468.75n {vdd} 22468.85n 0 27156.25n 0 27156.35n {vdd} 27468.75n {vdd} 27468.85n 0 32468.75n 0 32468.85n {vdd})
-vuppu1a up_p_u1a 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 2468.75n {vdd} 2468.85n 0 7156.25n 0 7156.35n {vdd} 7468.75n {vdd} 7468.85n 0 12156.25n 0 12156.35n {vdd} 12468.75n {vdd} 12468.85n 0 17156.25n 0 17156.35n {vdd} 17468.75n {vdd} 17468.85n 0 22156.25n 0 22156.35n {vdd} 22468.75n {vdd} 22468.85n 0 27156.25n 0 27156.35n {vdd} 27468.75n {vdd} 27468.85n 0 32156.25n 0 32156.35n {vdd} 32468.75n {vdd} 32468.85n 0)
-vuppu1b up_p_u1b 0 PWL(0 0)
-vupnu32 up_n_u32 0 PWL(0 0)
-vupnu16 up_n_u16 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 32156.25n 0 32156.35n {vdd})
-vupnu8 up_n_u8 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0)
-vupnu4 up_n_u4 0 PWL(0 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0)
-vupnu2 up_n_u2 0 PWL(0 0)
-vupnu1a up_n_u1a 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0)
-vupnu1b up_n_u1b 0 PWL(0 0)
+vtopen TOPEN 0 PWL(0 0 437.50n 0 437.60n {vdd} 2000.00n {vdd} 2000.10n 0 5437.50n 0 5437.60n {vdd} 7000.00n {vdd} 7000.10n 0 10437.50n 0 10437.60n {vdd} 12000.00n {vdd} 12000.10n 0 15437.50n 0 15437.60n {vdd} 17000.00n {vdd} 17000.10n 0 20437.50n 0 20437.60n {vdd} 22000.00n {vdd} 22000.10n 0 25437.50n 0 25437.60n {vdd} 27000.00n {vdd} 27000.10n 0 30437.50n 0 30437.60n {vdd} 32000.00n {vdd} 32000.10n 0 32781.30n 0 32781.40n {vdd} 32881.30n {vdd} 32881.40n 0 33181.30n 0 33181.40n {vdd} 33281.30n {vdd} 33281.40n 0 33581.30n 0 33581.40n {vdd} 33681.30n {vdd} 33681.40n 0 33981.30n 0 33981.40n {vdd} 34081.30n {vdd} 34081.40n 0 34381.30n 0 34381.40n {vdd} 34481.30n {vdd} 34481.40n 0 34781.30n 0 34781.40n {vdd} 34881.30n {vdd} 34881.40n 0 35181.30n 0 35181.40n {vdd} 35281.30n {vdd} 35281.40n 0)
+vuppu32 up_p_u32 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd} 33031.30n {vdd} 33031.40n 0 33181.30n 0 33181.40n {vdd})
+vuppu16 up_p_u16 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd} 32781.30n {vdd} 32781.40n 0 33031.30n 0 33031.40n {vdd} 33431.30n {vdd} 33431.40n 0 33581.30n 0 33581.40n {vdd})
+vuppu8 up_p_u8 0 PWL(0 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 33031.30n 0 33031.40n {vdd} 33181.30n {vdd} 33181.40n 0 33431.30n 0 33431.40n {vdd} 33831.30n {vdd} 33831.40n 0)
+vuppu4 up_p_u4 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 33031.30n 0 33031.40n {vdd} 33181.30n {vdd} 33181.40n 0 33431.30n 0 33431.40n {vdd} 33581.30n {vdd} 33581.40n 0 33831.30n 0 33831.40n {vdd} 34231.30n {vdd} 34231.40n 0)
+vuppu2 up_p_u2 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 33031.30n 0 33031.40n {vdd} 33181.30n {vdd} 33181.40n 0 33431.30n 0 33431.40n {vdd} 33581.30n {vdd} 33581.40n 0 33831.30n 0 33831.40n {vdd} 33981.30n {vdd} 33981.40n 0 34231.30n 0 34231.40n {vdd} 34631.30n {vdd} 34631.40n 0)
+vuppu1a up_p_u1a 0 PWL(0 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 33031.30n 0 33031.40n {vdd} 33181.30n {vdd} 33181.40n 0 33431.30n 0 33431.40n {vdd} 33581.30n {vdd} 33581.40n 0 33831.30n 0 33831.40n {vdd} 33981.30n {vdd} 33981.40n 0 34231.30n 0 34231.40n {vdd} 34381.30n {vdd} 34381.40n 0 34631.30n 0 34631.40n {vdd} 35031.30n {vdd} 35031.40n 0)
+vuppu1b up_p_u1b 0 PWL(0 0 2468.75n 0 2468.85n {vdd} 5437.50n {vdd} 5437.60n 0 7468.75n 0 7468.85n {vdd} 10437.50n {vdd} 10437.60n 0 12468.75n 0 12468.85n {vdd} 15437.50n {vdd} 15437.60n 0 17468.75n 0 17468.85n {vdd} 20437.50n {vdd} 20437.60n 0 22468.75n 0 22468.85n {vdd} 25437.50n {vdd} 25437.60n 0 27468.75n 0 27468.85n {vdd} 30437.50n {vdd} 30437.60n 0 32468.75n 0 32468.85n {vdd} 32781.30n {vdd} 32781.40n 0 33031.30n 0 33031.40n {vdd} 33181.30n {vdd} 33181.40n 0 33431.30n 0 33431.40n {vdd} 33581.30n {vdd} 33581.40n 0 33831.30n 0 33831.40n {vdd} 33981.30n {vdd} 33981.40n 0 34231.30n 0 34231.40n {vdd} 34381.30n {vdd} 34381.40n 0 34631.30n 0 34631.40n {vdd} 34781.30n {vdd} 34781.40n 0 35031.30n 0 35031.40n {vdd} 35431.30n {vdd} 35431.40n 0 35581.30n 0 35581.40n {vdd})
+vupnu32 up_n_u32 0 PWL(0 0 33031.30n 0 33031.40n {vdd} 33181.30n {vdd} 33181.40n 0)
+vupnu16 up_n_u16 0 PWL(0 0 32781.30n 0 32781.40n {vdd} 33031.30n {vdd} 33031.40n 0 33431.30n 0 33431.40n {vdd} 33581.30n {vdd} 33581.40n 0)
+vupnu8 up_n_u8 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd} 33031.30n {vdd} 33031.40n 0 33181.30n 0 33181.40n {vdd} 33431.30n {vdd} 33431.40n 0 33831.30n 0 33831.40n {vdd})
+vupnu4 up_n_u4 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 32156.25n 0 32156.35n {vdd} 33031.30n {vdd} 33031.40n 0 33181.30n 0 33181.40n {vdd} 33431.30n {vdd} 33431.40n 0 33581.30n 0 33581.40n {vdd} 33831.30n {vdd} 33831.40n 0 34231.30n 0 34231.40n {vdd})
+vupnu2 up_n_u2 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 32156.25n 0 32156.35n {vdd} 33031.30n {vdd} 33031.40n 0 33181.30n 0 33181.40n {vdd} 33431.30n {vdd} 33431.40n 0 33581.30n 0 33581.40n {vdd} 33831.30n {vdd} 33831.40n 0 33981.30n 0 33981.40n {vdd} 34231.30n {vdd} 34231.40n 0 34631.30n 0 34631.40n {vdd})
+vupnu1a up_n_u1a 0 PWL(0 0 2156.25n 0 2156.35n {vdd} 5437.50n {vdd} 5437.60n 0 7156.25n 0 7156.35n {vdd} 10437.50n {vdd} 10437.60n 0 12156.25n 0 12156.35n {vdd} 15437.50n {vdd} 15437.60n 0 17156.25n 0 17156.35n {vdd} 20437.50n {vdd} 20437.60n 0 22156.25n 0 22156.35n {vdd} 25437.50n {vdd} 25437.60n 0 27156.25n 0 27156.35n {vdd} 30437.50n {vdd} 30437.60n 0 32156.25n 0 32156.35n {vdd} 33031.30n {vdd} 33031.40n 0 33181.30n 0 33181.40n {vdd} 33431.30n {vdd} 33431.40n 0 33581.30n 0 33581.40n {vdd} 33831.30n {vdd} 33831.40n 0 33981.30n 0 33981.40n {vdd} 34231.30n {vdd} 34231.40n 0 34381.30n 0 34381.40n {vdd} 34631.30n {vdd} 34631.40n 0 35031.30n 0 35031.40n {vdd})
+vupnu1b up_n_u1b 0 PWL(0 0 32781.30n 0 32781.40n {vdd} 33031.30n {vdd} 33031.40n 0 33181.30n 0 33181.40n {vdd} 33431.30n {vdd} 33431.40n 0 33581.30n 0 33581.40n {vdd} 33831.30n {vdd} 33831.40n 0 33981.30n 0 33981.40n {vdd} 34231.30n {vdd} 34231.40n 0 34381.30n 0 34381.40n {vdd} 34631.30n {vdd} 34631.40n 0 34781.30n 0 34781.40n {vdd} 35031.30n {vdd} 35031.40n 0 35431.30n 0 35431.40n {vdd} 35581.30n {vdd} 35581.40n 0)
 vclock CMPCLK 0 0
 ven EN 0 {vdd}
 
@@ -78,57 +78,177 @@ xsiden BUSN BOOTN VREFP 0 SAMPLE
 .include design/comparator.spice
 xcomparator TOPN TOPP CMPCLK EN CMP VDD 0 comparator
 
-
 .options method=gear
 .save v(TOPP) v(TOPN) v(inp_source) v(inn_source)
 
 .control
 set num_threads=1
-tran 5n 32.7813u
+tran 5n 35.7313u
 let diff = v(TOPP) - v(TOPN)
 let source = v(inp_source) - v(inn_source)
 
-* List each frame's lower trial in units, P minus N
-compose trial_units values 33 46 54 57 54 46 33
+* Weigh each group against all smaller groups together, in steps of the smallest group
+* The drawn array's units differ by their wiring, so nominal weights would read as sampling error.
+* Each comparison starts from a top-plate reset in its first pattern, so both reads find the comparator near
+* balance, where it holds no overload charge.
+meas tran p_u32_heavy find v(TOPP) at=33029.30n
+meas tran n_u32_light find v(TOPN) at=33029.30n
+meas tran p_u32_light find v(TOPP) at=33179.30n
+meas tran n_u32_heavy find v(TOPN) at=33179.30n
+meas tran p_u16_heavy find v(TOPP) at=33429.30n
+meas tran n_u16_light find v(TOPN) at=33429.30n
+meas tran p_u16_light find v(TOPP) at=33579.30n
+meas tran n_u16_heavy find v(TOPN) at=33579.30n
+meas tran p_u8_heavy find v(TOPP) at=33829.30n
+meas tran n_u8_light find v(TOPN) at=33829.30n
+meas tran p_u8_light find v(TOPP) at=33979.30n
+meas tran n_u8_heavy find v(TOPN) at=33979.30n
+meas tran p_u4_heavy find v(TOPP) at=34229.30n
+meas tran n_u4_light find v(TOPN) at=34229.30n
+meas tran p_u4_light find v(TOPP) at=34379.30n
+meas tran n_u4_heavy find v(TOPN) at=34379.30n
+meas tran p_u2_heavy find v(TOPP) at=34629.30n
+meas tran n_u2_light find v(TOPN) at=34629.30n
+meas tran p_u2_light find v(TOPP) at=34779.30n
+meas tran n_u2_heavy find v(TOPN) at=34779.30n
+meas tran p_u1a_heavy find v(TOPP) at=35029.30n
+meas tran n_u1a_light find v(TOPN) at=35029.30n
+meas tran p_u1a_light find v(TOPP) at=35179.30n
+meas tran n_u1a_heavy find v(TOPN) at=35179.30n
+meas tran p_u1b_before find v(TOPP) at=35429.30n
+meas tran n_u1b_before find v(TOPN) at=35429.30n
+meas tran p_u1b_after find v(TOPP) at=35579.30n
+meas tran n_u1b_after find v(TOPN) at=35579.30n
+let p_step = abs(p_u1b_after - p_u1b_before)
+let p_u1b = 1
+let p_u1a = p_u1b + (p_u1a_heavy - p_u1a_light) / p_step
+let p_u2 = p_u1a + p_u1b + (p_u2_heavy - p_u2_light) / p_step
+let p_u4 = p_u2 + p_u1a + p_u1b + (p_u4_heavy - p_u4_light) / p_step
+let p_u8 = p_u4 + p_u2 + p_u1a + p_u1b + (p_u8_heavy - p_u8_light) / p_step
+let p_u16 = p_u8 + p_u4 + p_u2 + p_u1a + p_u1b + (p_u16_heavy - p_u16_light) / p_step
+let p_u32 = p_u16 + p_u8 + p_u4 + p_u2 + p_u1a + p_u1b + (p_u32_heavy - p_u32_light) / p_step
+let total_p = p_u32 + p_u16 + p_u8 + p_u4 + p_u2 + p_u1a + p_u1b
+let n_step = abs(n_u1b_after - n_u1b_before)
+let n_u1b = 1
+let n_u1a = n_u1b + (n_u1a_heavy - n_u1a_light) / n_step
+let n_u2 = n_u1a + n_u1b + (n_u2_heavy - n_u2_light) / n_step
+let n_u4 = n_u2 + n_u1a + n_u1b + (n_u4_heavy - n_u4_light) / n_step
+let n_u8 = n_u4 + n_u2 + n_u1a + n_u1b + (n_u8_heavy - n_u8_light) / n_step
+let n_u16 = n_u8 + n_u4 + n_u2 + n_u1a + n_u1b + (n_u16_heavy - n_u16_light) / n_step
+let n_u32 = n_u16 + n_u8 + n_u4 + n_u2 + n_u1a + n_u1b + (n_u32_heavy - n_u32_light) / n_step
+let total_n = n_u32 + n_u16 + n_u8 + n_u4 + n_u2 + n_u1a + n_u1b
+let weight_p_u32 = 64 * p_u32 / total_p
+let weight_n_u32 = 64 * n_u32 / total_n
+let weight_p_u1b = 64 / total_p
+echo "weights in units: u32 P $&weight_p_u32, u32 N $&weight_n_u32, u1b P $&weight_p_u1b"
 
-* Find each held value where the two trials cross zero, then fit the linear lag of the track RC
+* Find each held value where the two trials cross zero
+meas tran source_0 find source at=2000.05n
+meas tran before_0 find source at=1999.05n
+meas tran after_0 find source at=2001.05n
+meas tran first_0 find diff at=2302.55n
+meas tran second_0 find diff at=2615.05n
+let fraction_0 = first_0 / (first_0 - second_0)
+let held_0 = 1.5 * ((p_u32 + p_u16 + fraction_0 * p_u1b) / total_p - (n_u8 + n_u4 + n_u2 + n_u1a) / total_n)
+let error_0 = held_0 - source_0
+let slope_0 = (after_0 - before_0) / 2n
+meas tran source_1 find source at=7000.05n
+meas tran before_1 find source at=6999.05n
+meas tran after_1 find source at=7001.05n
+meas tran first_1 find diff at=7302.55n
+meas tran second_1 find diff at=7615.05n
+let fraction_1 = first_1 / (first_1 - second_1)
+let held_1 = 1.5 * ((p_u32 + p_u16 + p_u4 + p_u2 + p_u1a + fraction_1 * p_u1b) / total_p - (n_u8 + n_u1a) / total_n)
+let error_1 = held_1 - source_1
+let slope_1 = (after_1 - before_1) / 2n
+meas tran source_2 find source at=12000.05n
+meas tran before_2 find source at=11999.05n
+meas tran after_2 find source at=12001.05n
+meas tran first_2 find diff at=12302.55n
+meas tran second_2 find diff at=12615.05n
+let fraction_2 = first_2 / (first_2 - second_2)
+let held_2 = 1.5 * ((p_u32 + p_u16 + p_u8 + p_u2 + p_u1a + fraction_2 * p_u1b) / total_p - (n_u4 + n_u1a) / total_n)
+let error_2 = held_2 - source_2
+let slope_2 = (after_2 - before_2) / 2n
+meas tran source_3 find source at=17000.05n
+meas tran before_3 find source at=16999.05n
+meas tran after_3 find source at=17001.05n
+meas tran first_3 find diff at=17302.55n
+meas tran second_3 find diff at=17615.05n
+let fraction_3 = first_3 / (first_3 - second_3)
+let held_3 = 1.5 * ((p_u32 + p_u16 + p_u8 + p_u4 + fraction_3 * p_u1b) / total_p - (n_u2 + n_u1a) / total_n)
+let error_3 = held_3 - source_3
+let slope_3 = (after_3 - before_3) / 2n
+meas tran source_4 find source at=22000.05n
+meas tran before_4 find source at=21999.05n
+meas tran after_4 find source at=22001.05n
+meas tran first_4 find diff at=22302.55n
+meas tran second_4 find diff at=22615.05n
+let fraction_4 = first_4 / (first_4 - second_4)
+let held_4 = 1.5 * ((p_u32 + p_u16 + p_u8 + p_u2 + p_u1a + fraction_4 * p_u1b) / total_p - (n_u4 + n_u1a) / total_n)
+let error_4 = held_4 - source_4
+let slope_4 = (after_4 - before_4) / 2n
+meas tran source_5 find source at=27000.05n
+meas tran before_5 find source at=26999.05n
+meas tran after_5 find source at=27001.05n
+meas tran first_5 find diff at=27302.55n
+meas tran second_5 find diff at=27615.05n
+let fraction_5 = first_5 / (first_5 - second_5)
+let held_5 = 1.5 * ((p_u32 + p_u16 + p_u4 + p_u2 + p_u1a + fraction_5 * p_u1b) / total_p - (n_u8 + n_u1a) / total_n)
+let error_5 = held_5 - source_5
+let slope_5 = (after_5 - before_5) / 2n
+meas tran source_6 find source at=32000.05n
+meas tran before_6 find source at=31999.05n
+meas tran after_6 find source at=32001.05n
+meas tran first_6 find diff at=32302.55n
+meas tran second_6 find diff at=32615.05n
+let fraction_6 = first_6 / (first_6 - second_6)
+let held_6 = 1.5 * ((p_u32 + p_u16 + fraction_6 * p_u1b) / total_p - (n_u8 + n_u4 + n_u2 + n_u1a) / total_n)
+let error_6 = held_6 - source_6
+let slope_6 = (after_6 - before_6) / 2n
+
+* Fit the linear lag of the track RC
 * The frames straddle the peak with slopes of both signs, so the fit leaves the offset in the error.
-let error_slope = 0
-let slope_slope = 0
-let pass = 0
+let lag = -(error_0 * slope_0 + error_1 * slope_1 + error_2 * slope_2 + error_3 * slope_3 + error_4 * slope_4 + error_5 * slope_5 + error_6 * slope_6) / (slope_0 * slope_0 + slope_1 * slope_1 + slope_2 * slope_2 + slope_3 * slope_3 + slope_4 * slope_4 + slope_5 * slope_5 + slope_6 * slope_6)
 let worst = 0
-while pass < 2
-  let frame = 0
-  while frame < 7
-    let instant = 2e-06 + 5e-06 * frame + 50p
-    let before = instant - 1n
-    let after = instant + 1n
-    let first_read = instant + 3.025e-07
-    let second_read = instant + 6.15e-07
-    meas tran held_source find source at=$&instant
-    meas tran source_before find source at=$&before
-    meas tran source_after find source at=$&after
-    meas tran first_diff find diff at=$&first_read
-    meas tran second_diff find diff at=$&second_read
-    let held = (trial_units[frame] + first_diff / (first_diff - second_diff)) * 1.5 / 64
-    let error = held - held_source
-    let slope = (source_after - source_before) / 2n
-    if pass = 0
-      let error_slope = error_slope + error * slope
-      let slope_slope = slope_slope + slope * slope
-    else
-      let residual = (error + lag * slope) / 2.93e-3
-      echo "frame $&frame: source $&held_source V, held $&held V, error after lag $&residual LSB"
-      if abs(residual) > worst
-        let worst = abs(residual)
-      end
-    end
-    let frame = frame + 1
-  end
-  let lag = -error_slope / slope_slope
-  let pass = pass + 1
+let residual = (error_0 + lag * slope_0) / 0.00292969
+echo "frame 0: source $&source_0 V, held $&held_0 V, error after lag $&residual LSB"
+if abs(residual) > worst
+  let worst = abs(residual)
+end
+let residual = (error_1 + lag * slope_1) / 0.00292969
+echo "frame 1: source $&source_1 V, held $&held_1 V, error after lag $&residual LSB"
+if abs(residual) > worst
+  let worst = abs(residual)
+end
+let residual = (error_2 + lag * slope_2) / 0.00292969
+echo "frame 2: source $&source_2 V, held $&held_2 V, error after lag $&residual LSB"
+if abs(residual) > worst
+  let worst = abs(residual)
+end
+let residual = (error_3 + lag * slope_3) / 0.00292969
+echo "frame 3: source $&source_3 V, held $&held_3 V, error after lag $&residual LSB"
+if abs(residual) > worst
+  let worst = abs(residual)
+end
+let residual = (error_4 + lag * slope_4) / 0.00292969
+echo "frame 4: source $&source_4 V, held $&held_4 V, error after lag $&residual LSB"
+if abs(residual) > worst
+  let worst = abs(residual)
+end
+let residual = (error_5 + lag * slope_5) / 0.00292969
+echo "frame 5: source $&source_5 V, held $&held_5 V, error after lag $&residual LSB"
+if abs(residual) > worst
+  let worst = abs(residual)
+end
+let residual = (error_6 + lag * slope_6) / 0.00292969
+echo "frame 6: source $&source_6 V, held $&held_6 V, error after lag $&residual LSB"
+if abs(residual) > worst
+  let worst = abs(residual)
 end
 let lag_ns = lag * 1e9
+let input_khz = 10.0000
+echo "input_khz = $&input_khz"
 echo "lag_ns = $&lag_ns"
 echo "error_lsb = $&worst"
 .endc
