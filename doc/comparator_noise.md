@@ -26,7 +26,7 @@ Each row was printed by `signoff sim signoff/sortdac.toml comparator_noise --cor
 
 ## Transient check
 
-A seeded transient checks the StrongARM part (`benches/strongarm_noise_check.sp`, outside CI). It drives the StrongARM and SR latch alone from the preamp output common mode, through 2 kOhm and 60 fF, so that kickback behaves as it does on the preamp outputs during the window. A current source across each input device carries sqrt(4 k T gamma gm(t)) times a seeded trrandom Gaussian in 4 ps steps. gm(t) comes from two replicas of the device that follow its terminals, one with 1 mV more on its gate, and gamma from the same `.noise` run as the bench. The deck first computes the bench's estimate for this circuit, then decides 400 cycles at plus that estimate and 400 at minus it. `tools/strongarm_noise_sigma.py` fits a Gaussian to the two fractions of high decisions and gives a 95 % interval from their binomial spread.
+A seeded transient checks the StrongARM part (`offline/strongarm_noise_check.sp`, outside CI). It drives the StrongARM and SR latch alone from the preamp output common mode, through 2 kOhm and 60 fF, so that kickback behaves as it does on the preamp outputs during the window. A current source across each input device carries sqrt(4 k T gamma gm(t)) times a seeded trrandom Gaussian in 4 ps steps. gm(t) comes from two replicas of the device that follow its terminals, one with 1 mV more on its gate, and gamma from the same `.noise` run as the bench. The deck first computes the bench's estimate for this circuit, then decides 400 cycles at plus that estimate and 400 at minus it. `tools/strongarm_noise_sigma.py` fits a Gaussian to the two fractions of high decisions and gives a 95 % interval from their binomial spread.
 
 | Corner | Estimate (window only) | Estimate with drain reset | High decisions at +/- | Measured sigma (95 % interval) | Offset |
 |---|---|---|---|---|---|
@@ -35,8 +35,8 @@ A seeded transient checks the StrongARM part (`benches/strongarm_noise_check.sp`
 
 The rows were made with
 
-    signoff sim tests/cases/strongarm_noise_check.toml strongarm_noise_check --corner tt -j 2
-    signoff sim tests/cases/strongarm_noise_check.toml strongarm_noise_check --corner ff_hot --at common=1.264 -j 2
+    signoff sim offline/strongarm_noise_check.toml strongarm_noise_check --corner tt -j 2
+    signoff sim offline/strongarm_noise_check.toml strongarm_noise_check --corner ff_hot --at common=1.264 -j 2
 
 which took 6.4 and 6.0 CPU-minutes. The deck's `common` parameter defaults to the preamp output common mode at tt (1.115 V). At another corner, pass that corner's value, which comparator_headroom prints, with `--at common=VALUE`.
 
