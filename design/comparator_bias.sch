@@ -31,7 +31,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R1 L=1800 model=res_high_
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l13 lab=RTOP}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l14 lab=NBIAS}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l15 lab=VSS}
-T {L=1800: about 1.8 MOhm, 0.8 uA reference at tt} 2140 40 0 0 0 0.2 0.2 {}
+T {L=1800: about 1.8 MOhm, 0.6 uA reference at tt} 2140 40 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l16 lab=NBIAS}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l17 lab=VSS}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan is listed with the case that fails, its severity, the fix taken into the design and the test or run that covers it. The first set was worked out by reading and short behavioural calculations before any circuit existed, and the second by reading the plan and the specification. Findings marked *not built yet* wait in ``signoff/pending`` for their part.
+Each finding against the plan is listed with the case that fails, its severity, the fix taken into the design and the test or run that covers it. The first set was worked out by reading and short behavioural calculations before any circuit existed, the second by reading the plan and the specification, and the third by reading the netlists and benches of the whole converter on transistors, with short runs at ss_cold, tt and ff_hot. Findings marked *not built yet* wait in ``signoff/pending`` for their part.
 
 First review
 ------------
@@ -32,8 +32,8 @@ First review
      - No test needed.
    * - A capm.2b slip in the drawn array (bottom plates 1.1 um apart) changes no simulated figure, so the layout fault would have nothing to catch it.
      - serious
-     - A configuration of kind analog will judge cdac_array alone by DRC, LVS and extraction, and the layout fault is a rule slip there.
-     - The drawn array and its configuration (*not built yet*).
+     - A configuration of kind analog judges cdac_array alone by DRC, LVS and extraction, with dac_settling through the extracted array, and the layout fault is a rule slip there.
+     - ``signoff/cdac_array.toml`` and its fault ``tests/faults/cdac_plate_spacing.patch`` (plates 1.1 um apart), which Magic's DRC reports under capm.11.
    * - At 1 % unit sigma over 200 seeds the cyclic rotation turns group errors into spurs at fs/4 and fs/2, and the SFDR spread ratio comes out at 0.5 to 0.8.
      - minor
      - ROT_MODE selects held, cyclic, pseudo-random step and back-and-forth rotation. The pseudo-random step is the default once the model confirms it.
@@ -70,3 +70,47 @@ Second review
      - serious
      - Each unit driver's input switch is gated by its side's bootstrapped gate (BOOT), so it sees the full supply as gate drive at every input level. The case held: the sampling_error bench at ss_cold gave 57 LSB with the input switch changed to a minimum nfet_01v8 gated by SAMPLE (a scratch copy of the run), and gives 0.056 LSB with BOOT.
      - The project row sampling_error (at most 0.25 LSB), a -1 dBFS 10 kHz input at every corner.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the inputs at 0.75 V the preamp tail had 49 mV across it at ss_cold, so it was a resistor. Over a top-plate common mode of 0.65 to 0.85 V its current ran from 2.8 to 13.9 uA and the common-mode gain was -3.3, and no bench moved the common mode.
+     - serious
+     - The input pair is a native nfet_05v0_nvt (W = 5 um, L = 2.5 um), which needs 0.30 to 0.37 V of gate drive, and the tail (W = 8 um, L = 4 um) is mirrored from a resistor and a diode. Two native diodes across the outputs limit overload, which the saturated tail had exposed in the half-scale step.
+     - Project rows comparator_tail_headroom (at least 50 mV above saturation at 0.65, 0.75 and 0.85 V, every corner), comparator_noise_common_mode and comparator_decision_common_mode (0.65 and 0.85 V, every corner), and the planted fault ``tests/faults/preamp_tail_length.patch``.
+   * - The noise bench added a typed 1.3 mV for the StrongARM, from gm/Id = 10 /V, the same at every corner.
+     - moderate
+     - The bench takes the latch's integration window, gm/Id and drain capacitance from one clock edge, and gamma from ``.noise``, at each corner.
+     - comparator_noise at every corner. A seeded transient-noise run outside CI found the estimate conservative by about 1.5 at tt and ff_hot (see the note on comparator noise).
+   * - The 1 mV decision trial followed a 0.4 V trial, with the comparator inputs held by 1 kOhm, which drained kickback that the floating top plates keep.
+     - moderate
+     - The bench drives the comparator through the array capacitance with floating top plates, and each 1 mV trial follows a full-scale first trial of the other sign (about 0.10 V and 1.40 V on the plates).
+     - comparator_decision at ss_cold and comparator_decision_common_mode at every corner.
+   * - The sampling path was run only with a 10 kHz input, where the slope is a tenth of that near fs/2.
+     - moderate
+     - A second deck takes a coherent input of 7 cycles in 15 frames (93.3 kHz). Both sampling decks now weigh the DAC groups in the run, because on the drawn array the unit spread read as sampling error.
+     - Project rows sampling_error and sampling_nyquist at every corner.
+   * - Every bench fed VREFP from 100 pF at the pin, and the macro had no reference decoupling. With 2 nH and 0.5 Ohm bond wires the reference dipped by 112 mV after a half-scale step at tt and the settling grew from 13.9 to 15.4 ns. The codes did not move.
+     - moderate
+     - ref_decap places 25 pF of thin-oxide NMOS behind about 12 Ohm across the reference pins in the converter top. The README states what the reference pins need.
+     - Runs outside CI in the note on the reference pins (dip 5.3 mV, settling 14.1 ns with the bond wires). conversion, dac_settling, tap_settling and both sampling rows include ref_decap.
+   * - comparator_bias called its diode a quarter of the tail, while the preamp called the tail eight times the diode.
+     - minor
+     - The comments state the drawn widths, a tail of eight times the diode's width.
+     - No test needed.
+   * - The SR latch has no reset, so CMP is unknown from power-up until the first decision.
+     - minor
+     - None in the circuit, because the logic reads CMP only at the falling edges of a frame's bit cycles, after a decision. The README says so.
+     - conversion, in which every frame from the first after EN rises converts exactly.
+   * - dac_settling and sampling_error each carried a 64-driver subcircuit of their own.
+     - minor
+     - Both include ``benches/dac_side.spice``.
+     - dac_settling and sampling_error gave the same figures at tt before and after the move (13.939 ns and 0.058294 LSB).
