@@ -31,7 +31,7 @@ The conversion bench writes a sorted order built from `tests/cases/unit_values.t
 
 ## Use
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, xschem, Python 3 with pytest, and the `signoff` sign-off tool. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, xschem, Magic, Python 3 with pytest, and the `signoff` sign-off tool. `make layout-png`, which redraws the picture of the array, also needs the klayout module of the Python in `PYTHON_EXE`. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Convert the eight DC inputs at the typical corner and print their codes:
 
@@ -39,7 +39,7 @@ Convert the eight DC inputs at the typical corner and print their codes:
 make convert
 ```
 
-Run the tests and the whole sign-off (this is what CI runs):
+Run the tests and the whole sign-off of both configurations, `signoff/sortdac.toml` for the converter and `signoff/cdac_array.toml` for the drawn array (this is what CI runs):
 
 ```
 make test
@@ -48,6 +48,10 @@ make test
 ## Converter
 
 The input is sampled on the bottom plates. During tracking the top plates sit on VCM (tap 8 of the string) and the 64 MSB bottom plates of each side sit on the input bus behind the bootstrapped switch. TOP falling is the sampling instant. For a trial code c = 16 k + l the P side puts k units on VREFP and its LSB unit on tap l, and the N side puts 63 - k units on VREFP and its LSB unit on tap 16 - l, so the threshold is (c - 512) LSB with LSB = 2 VREF / 1024 = 2.93 mV. DOUT is offset binary, and code c covers differential inputs from (c - 512) to (c - 511) LSB.
+
+The comparator works for a top-plate common mode of 0.65 to 0.85 V. Over that range its preamp tail stays at least 50 mV above saturation at every corner (172 mV at the least), and the noise and decision rows hold at both ends.
+
+Drive VREFP from a 1.5 V source with at least 100 pF to ground at the package pin, and ground VREFN at the same point. On chip, ref_decap places 25 pF across the two pins behind about 12 Ohm, so the macro tolerates a bond wire of up to 2 nH and 0.5 Ohm on each reference pin. The string draws 3.75 uA from the reference, and a 32-unit step draws about 130 fC.
 
 A frame takes 16 cycles of the 3.2 MHz CLK.
 
@@ -61,7 +65,7 @@ A frame takes 16 cycles of the 3.2 MHz CLK.
 
 ### Sorted order
 
-Slot u holds unit u of each array. The host measures the 128 units (`tools/measure_units.py`), and `tools/order_builder.py` ranks the 64 slot sums and places them in the sequence C1, C64, C3, C62, ... C2, C63. It refuses ties, a count other than 64 and values that are not finite and positive. The host writes each slot's position into the order register while EN is low. Position p belongs to group p div 16, and with rotation state r the group's role is (group + r) mod 4. Roles 0 and 1 carry bit 5 of k, role 2 carries bit 4, and role 3 carries bits 3 to 0 (offsets 0 to 7, 8 to 11, 12 and 13, 14) with offset 15 as the spare.
+Slot u holds unit u of each array. The host measures the 128 units by charge sharing on the top plates (`tools/measure_units.py`), and `tools/order_builder.py` ranks the 64 slot sums and places them in the sequence C1, C64, C3, C62, ... C2, C63. It refuses ties, a count other than 64 and values that are not finite and positive. The host writes each slot's position into the order register while EN is low. Position p belongs to group p div 16, and with rotation state r the group's role is (group + r) mod 4. Roles 0 and 1 carry bit 5 of k, role 2 carries bit 4, and role 3 carries bits 3 to 0 (offsets 0 to 7, 8 to 11, 12 and 13, 14) with offset 15 as the spare.
 
 | ROT_MODE | Rotation from frame to frame |
 |---|---|
@@ -88,6 +92,8 @@ The register resets to the fixed unsorted order (position u for slot u). After e
 | ORD_OK | out | the register holds a permutation |
 | DOUT[9:0], DVALID | out | offset-binary code and its one-cycle strobe |
 
+The comparator's SR latch has no reset, so its output is unknown from power-up until the first decision. The logic takes CMP only at the falling edges of a frame's bit cycles, after a decision.
+
 In SPICE the converter is `sortdac` in `design/sortdac.spice`, with `sortdac_analog` (every analog block as transistors) and `sar_logic` (the SystemVerilog logic through d_cosim and Verilator, `design/sar_logic.spice`) below it.
 
 ## Layout of the repository
@@ -95,9 +101,11 @@ In SPICE the converter is `sortdac` in `design/sortdac.spice`, with `sortdac_ana
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells and the SPICE levels above them |
+| layout/ | Magic script of the drawn cdac_array |
 | rtl/ | sar_logic and its d_cosim wrapper |
 | benches/ | ngspice benches and the conversion bench's host |
-| tools/ | unit measurement, order builder, top netlist writer |
-| signoff/ | sortdac.toml, the locked limits, the pending list |
-| tests/ | pytest and logic tests; tests/cases/ holds the project's own inputs |
-| doc/ | design review, design failure notes |
+| offline/ | configurations and decks of the runs made outside CI (corner crossings, reference bond wires, StrongARM noise check) |
+| tools/ | unit measurement, order builder, top netlist writer, sampling deck writer, layout picture |
+| signoff/ | sortdac.toml, cdac_array.toml, the locked limits, the pending list |
+| tests/ | pytest and logic tests; tests/cases/ holds the project's own inputs and tests/faults/ the planted faults |
+| doc/ | design review, design failure notes, array layout, corner crossings, comparator noise, reference pins |
