@@ -133,7 +133,7 @@ for {set j 0} {$j <= 5} {incr j} {
         }
     }
 }
-unit 5 5 3 0 0
+unit 5 5 3 0
 set map(5,5) L
 incr drawn
 puts "cdac_array: $drawn units"
@@ -156,7 +156,10 @@ shape metal2 [expr {$lsb_x - 0.07}] $end [expr {$lsb_x + 0.07}] [expr {$end + 0.
 pin BL metal2 65
 
 # Run the top plate up every column gap and join the gaps with two bars
-# over the centre row, linked through the LSB unit
+# over the centre row, which stop at the gaps beside the LSB unit
+# The halves meet over the free halves of the centre dummies next to the LSB
+# unit instead, so that no top-plate metal but its own stub lies over the
+# LSB unit's plate, as for every MSB unit.
 set strip_low [expr {$capm_half + $top_margin}]
 set strip_high [expr {10 * $pitch_y - $strip_low}]
 for {set gap 0} {$gap < 10} {incr gap} {
@@ -164,10 +167,12 @@ for {set gap 0} {$gap < 10} {incr gap} {
     shape metal4 [expr {$x - 0.165}] $strip_low [expr {$x + 0.165}] $strip_high
 }
 set west [expr {-$capm_half - $side_margin - $pin_reach}]
+set inner_gap [expr {$centre_x - 0.5 * $pitch_x}]
 foreach turned {0 1} {
-    shape metal4 $west [expr {$centre_y + 0.205}] [expr {$centre_x + 0.165}] [expr {$centre_y + 0.535}] $turned
+    shape metal4 $west [expr {$centre_y + 0.205}] [expr {$inner_gap + 0.165}] [expr {$centre_y + 0.535}] $turned
+    shape metal4 [expr {$inner_gap - 0.165}] [expr {4 * $pitch_y + 0.205}] \
+        [expr {2 * $centre_x - $inner_gap + 0.165}] [expr {4 * $pitch_y + 0.535}] $turned
 }
-shape metal4 [expr {$centre_x - 0.165}] [expr {$centre_y - 0.535}] [expr {$centre_x + 0.165}] [expr {$centre_y + 0.535}]
 shape metal4 $west [expr {$centre_y + 0.205}] [expr {$west + 0.33}] [expr {$centre_y + 0.535}]
 pin TOP metal4 0
 shape metal4 $west [expr {$centre_y + 0.205}] [expr {$west + 0.33}] [expr {$centre_y + 0.535}] 1

@@ -8,7 +8,7 @@ The picture is made by `make layout-png` (`tools/layout_png.py`). It shows metal
 
 ## Floorplan
 
-The units sit on an 11 x 11 grid at a pitch of 2.600 um (x) by 2.745 um (y), and the cell measures 31.4 um by 33.3 um. The 9 x 9 core holds the LSB unit at its centre, the 64 MSB units in the four 4 x 4 quadrants, and dummies in the rest of the centre row and column. A ring of dummies surrounds the core, so every active unit has a unit of the same shape on all eight sides. The upper half is the lower half turned 180 degrees about the centre.
+The units sit on an 11 x 11 grid at a pitch of 2.600 um (x) by 2.745 um (y). A ring of substrate taps surrounds the units and their pins, and the cell measures 33.5 um by 34.9 um. The 9 x 9 core holds the LSB unit at its centre, the 64 MSB units in the four 4 x 4 quadrants, and dummies in the rest of the centre row and column. A ring of dummies surrounds the core, so every active unit has a unit of the same shape on all eight sides. The upper half is the lower half turned 180 degrees about the centre.
 
 Each quadrant holds four units of every group of the fixed order (slots 0 to 15, 16 to 31, 32 to 47 and 48 to 63), one in each of its rows and columns. Offsets 2m and 2m + 1 of a group sit point-symmetric about the centre. The centroid of every group, and of the units that carry bits 3, 2 and 1 of k when the group has role 3, is therefore the centre of the array, where the LSB unit sits. Bit 0 (offset 14) is a single unit and cannot be centred. `make layout` prints the map below into `build/layout/cdac_array.log` (north row first, d for a dummy, L for the LSB unit).
 
@@ -32,7 +32,9 @@ The capm square is 1 um by 1 um. Its metal3 bottom plate extends 0.14 um beyond 
 
 ## Top plate
 
-A metal4 strip runs up each of the ten column gaps, and every active unit reaches the strip to its west (to its east in the upper half) with a short metal4 stub. The strips are joined by two metal4 bars over the centre row, which pass over the dummies there and are linked over the LSB unit. The grid stays off the bottom plates of the active units, apart from the stub of each unit over its own plate, and the bars are at least 1.5 um from any active plate. The top-plate metal within 1.5 um of every active unit is therefore the same.
+A metal4 strip runs up each of the ten column gaps, and every active unit, the LSB unit too, reaches the strip to its west (to its east in the upper half) with a short metal4 stub. The strips of each half are joined by a metal4 bar over the dummies of the centre row, which stops at the gap beside the LSB unit. The two halves meet over the free halves of the centre-column dummies just below and above the LSB unit. The grid stays off the bottom plates of the active units, apart from the stub of each unit over its own plate, so the top-plate metal near every active unit is nearly the same.
+
+A first draft linked the two bars over the LSB unit. That put 0.34 fF from its plate to TOP against 0.22 to 0.25 fF for the MSB units, which made the tap sub-DAC's step 3.4 % large and the code of the 854 input one high at ff_hot and ff_cold. With the bars moved off it the LSB unit has 0.28 fF (1.6 % above the mean MSB unit), and ff_hot converts exactly.
 
 ## Bottom plates
 
@@ -49,7 +51,11 @@ Both plates of each of the 56 dummies are tied to VSS, shorted on the spot by a 
 | TOP | metal4 | west and east ends of the centre-row bars |
 | B[u] | metal2 | south edge for slots in rows 1 to 4, north edge for rows 6 to 9 |
 | BL | metal2 | south edge, centre column |
-| VSS | metal4 | west end of the south ring |
+| VSS | metal4 | west end of the south ring, which also reaches the tap ring |
+
+## Substrate
+
+A ring of p+ substrate taps on local interconnect runs outside the pins and reaches the VSS bar through a via stack at the west end of row 0. Without it the extraction left the substrate under the array as a node of its own, reached only through capacitors (see the note on the floating substrate).
 
 ## Extracted figures
 
@@ -57,12 +63,14 @@ The sign-off extracts capacitance only (`parasitics = "c"`), and every bench of 
 
 | Figure | Value | Run |
 |---|---|---|
-| Wiring capacitance (cdac_array.wiring_fF) | 156.8 fF | `signoff run signoff/cdac_array.toml` |
-| Area (cdac_array.area_um2) | 1044.4 um² | `signoff run signoff/cdac_array.toml` |
-| dac_settling at ss_hot | 21.21 ns (limit 60 ns) | `signoff run signoff/cdac_array.toml`, and `signoff sim signoff/sortdac.toml dac_settling --corner ss_hot` |
-| MSB unit, mismatch off, tt | 2.869 to 2.899 fF, mean 2.882 fF (sigma 0.31 %) | `tools/measure_units.py --netlist build/extracted/cdac_array.spice` |
+| Wiring capacitance (cdac_array.wiring_fF) | 143.5 fF | `signoff run signoff/cdac_array.toml` in the CI run of this landing |
+| Area (cdac_array.area_um2) | 1167.7 um² | the same run |
+| dac_settling at ss_hot | 13.02 ns (limit 60 ns) | the same run |
+| Top plate to VSS | 16.8 fF | `signoff extract signoff/cdac_array.toml cdac_array` |
+| MSB unit, mismatch off, tt | mean 2.882 fF, sigma 0.31 % | `tools/measure_units.py --netlist build/extracted/cdac_array.spice` |
+| LSB plate to TOP | 0.283 fF, against 0.224 to 0.254 fF for the MSB plates | the extraction above |
 
-Each unit measures 0.23 fF more than the device alone, mostly from its own metal4 stub and the strips beside its plate. The spread comes from the leads. The two outer leads under a column, which belong to the quadrant's rows at the ring and at the centre row, carry about 0.016 fF more coupling to TOP in the extracted netlist than the two inner ones. Every group holds the same mix, and the sorted order takes the measured values, so the spread enters only as part of the unit values that the host measures.
+Each MSB unit measures 0.24 fF more than the device alone, mostly from its own metal4 stub and the strips beside its plate. The spread comes from the leads. The two outer leads under a column, which belong to the quadrant's rows at the ring and at the centre row, carry about 0.016 fF more coupling to TOP than the two inner ones. Every group holds the same mix, and the sorted order takes the measured values, so the spread enters only as part of the unit values that the host measures. The sampling benches weigh their DAC groups in the run for the same reason.
 
 ## Checks
 
