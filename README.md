@@ -1,6 +1,6 @@
 # sortdac
 
-sortdac is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on SKY130 for a body-worn biosignal front end. Each side has a capacitor DAC of 64 unary MSB units and one LSB unit, all cap_mim_m3_1 at the smallest size the MIM rules allow (W = L = 1 um, 2.65 fF). A 4-bit res_high_po string drives the LSB unit through a transmission-gate tap mux. The MSB units are used in measured, sorted, grouped and rotated order, the technique of High Linearity SAR ADC for Smart Sensor Applications (Fan et al., ISCAS 2018, Section III and Fig. 6), so their poor matching is absorbed without larger units or trim. A resistively loaded preamp ahead of a StrongARM latch decides each bit, bootstrapped switches sample the input on the bottom plates, and synchronous SystemVerilog logic runs the conversion and maps each trial code onto the sorted units.
+sortdac is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on SKY130 for a body-worn biosignal front end. Each side has a capacitor DAC of 64 unary MSB units and one LSB unit, all cap_mim_m3_1 at the smallest size the MIM rules allow (W = L = 1 um, 2.65 fF). A 4-bit res_high_po string drives the LSB unit through a transmission-gate tap mux. The MSB units are used in measured, sorted, grouped and rotated order, the technique of High Linearity SAR ADC for Smart Sensor Applications (Fan et al., ISCAS 2018, Section III and Fig. 6), so their poor matching is absorbed without larger units or trim. A resistively loaded preamp ahead of a StrongARM latch decides each bit, bootstrapped switches sample the input on the bottom plates, and synchronous SystemVerilog logic runs the conversion and maps each trial code onto the sorted units. A decoupling cell (ref_decap) sits across the reference pins.
 
 ```
 VINP --[bootstrap_switch]-- BUSP --[unit_driver x64]--[cdac_array P: 64 MSB + LSB]-- TOPP --+
@@ -13,21 +13,31 @@ CLK, RST_N, EN, ROT_MODE, ORD_* --> [sar_logic: sar_ctrl, order_reg, unit_map] -
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as netlisted from xschem, with estimated wire loads), taken from the CI run of `signoff run signoff/sortdac.toml` on commit 33db21b (verdict SIGNOFF OPEN), with mismatch off unless samples are given. Nothing here is from a drawn or extracted layout yet, and nothing is from the real-number model.
+Every figure below is from the CI run on commit 8cdcde3, of `signoff run signoff/sortdac.toml` (verdict SIGNOFF OPEN, with only the model and logic rows open) and `signoff run signoff/cdac_array.toml` (verdict SIGNOFF PASS). The leaf cells are simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only) in every bench. Mismatch is off unless samples are given. Nothing here is from the real-number model, which is not built yet.
 
 | Row | Limit | Figure | Bench and corner |
 |---|---|---|---|
-| comparator_noise | at most 400 uV | 247 uV (worst; 216 to 247 uV) | comparator_noise at tt, ss_cold, ss_hot, ff_cold, ff_hot (estimate from .noise) |
-| comparator_offset | sigma at most 6 mV | 2.67 mV | comparator_offset at tt, 30 seeded samples |
-| comparator_decision | at most 15 ns | 0.64 ns | comparator_decision at ss_cold |
-| dac_settling | at most 60 ns | 21.8 ns | dac_settling at ss_hot |
+| comparator_noise | at most 400 uV | 228 uV (worst; 129 to 228 uV) | comparator_noise at tt, ss_cold, ss_hot, ff_cold, ff_hot (estimate from .noise) |
+| comparator_offset | sigma at most 6 mV | 2.76 mV | comparator_offset at tt, 30 seeded samples |
+| comparator_decision | at most 15 ns | 0.68 ns | comparator_decision at ss_cold |
+| dac_settling | at most 60 ns | 13.0 ns | dac_settling at ss_hot, in both configurations |
 | conversion_typical | at most 2 LSB | 0 LSB | conversion at tt |
-| conversion | at most 2 LSB | 0 LSB at every corner | conversion at tt, ss_cold, ss_hot, ff_cold, ff_hot |
-| power | at most 100 uW | 38.5 uW (32.5 uW supply, 6.0 uW reference) | power at tt |
-| sampling_error (project row) | at most 0.25 LSB | 0.069 LSB (worst; 0.046 to 0.069 LSB) | sampling_error at tt, ss_cold, ss_hot, ff_cold, ff_hot |
+| conversion | at most 2 LSB | 1 LSB at ff_cold, 0 LSB at the other corners | conversion at tt, ss_cold, ss_hot, ff_cold, ff_hot |
+| power | at most 100 uW | 24.8 uW | power at tt |
+| sampling_error (project row) | at most 0.25 LSB | 0.065 LSB (worst; 0.049 to 0.065 LSB) | sampling_error (10 kHz) at every corner |
+| sampling_nyquist (project row) | at most 0.25 LSB | 0.067 LSB (worst; 0.047 to 0.067 LSB) | sampling_nyquist (93.3 kHz) at every corner |
+| tap_settling (project row) | at most 60 ns | 8.3 ns (worst; 4.6 to 8.3 ns) | tap_settling at every corner |
+| unit_measurement (project row) | at most 0.02 % | 1.8e-6 % | unit_measurement at tt, 2 seeded samples |
+| comparator_tail_headroom (project row) | at least 50 mV | 172 mV (least; 172 to 356 mV) | comparator_headroom at every corner, common mode 0.65, 0.75 and 0.85 V |
+| comparator_noise_common_mode (project row) | at most 400 uV | 229 uV (worst) | comparator_noise at every corner, common mode 0.65 and 0.85 V |
+| comparator_decision_common_mode (project row) | at most 15 ns | 0.68 ns (worst) | comparator_decision at every corner, common mode 0.65 and 0.85 V |
+| comparator_offset_extremes (project row) | sigma at most 6 mV | 2.93 mV (worst) | comparator_offset at ss_cold and ff_hot, 10 seeded samples each |
+| cdac_array DRC, LVS | zero errors, a match | zero errors, matched | signoff/cdac_array.toml (Magic and KLayout DRC) |
 | sndr, model_agreement, sorting rows, logic rows | | not built yet | see `signoff/pending` |
 
-The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes. The power figure covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice.
+The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold. That order is the project's own unit set, not the measured values of the drawn array, whose units differ by their wiring (sigma 0.31 % with mismatch off), so the bench does not sort that spread out. The power figure covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice.
+
+The drawn array measures 33.5 um by 34.9 um (1168 um²) with 143.5 fF of extracted wiring capacitance. Its layout, the runs at the crossings of the corners, the comparator's noise estimate and the reference pins are described in doc/.
 
 ## Use
 
