@@ -18,7 +18,6 @@ convert: all
 # tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) logic-test
 	signoff run signoff/sortdac.toml
 	signoff run signoff/cdac_array.toml
 
@@ -51,11 +50,9 @@ layout-png: build/layout/cdac_array.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/plots/cdac_array.png \
 		--caption "cdac_array as drawn by layout/cdac_array.tcl, picture by tools/layout_png.py"
 
-# SAR logic, its d_cosim libraries and its testbench
+# SAR logic and its d_cosim libraries
 LOGIC_RTL := rtl/sar_logic.sv rtl/sar_ctrl.sv rtl/order_reg.sv rtl/unit_map.sv rtl/clock_gate.sv
 VLNGGEN := ngspice vlnggen -- --build-jobs 2 --no-timing
-
-.PHONY: logic-test
 
 rtl: build/rtl/sar_logic.so build/rtl/conversion_host.so
 
@@ -87,8 +84,36 @@ build/rtl/order_table.svh: tools/order_builder.py tests/cases/unit_values.txt
 	@mkdir -p build/rtl
 	$(PYTHON) tools/order_builder.py tests/cases/unit_values.txt --svh $@
 
-logic-test: $(LOGIC_RTL) tests/logic/tb_sar_logic.sv
+# logic bench around the model, reset test, power workload
+MODEL_RTL := model/model_support.sv model/sampler_model.sv model/cdac_model.sv model/comparator_model.sv model/sortdac_model.sv
+ICARUS := iverilog -g2012 -Wall -Wno-timescale
+LOGIC_VCD ?= build/logic/sar_logic.vcd
+
+.PHONY: logic-bench logic-reset logic-vcd
+
+build/logic/logic_bench.vvp: $(LOGIC_RTL) $(MODEL_RTL) tests/logic/logic_bench.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -Wno-timescale -o build/logic/tb_sar_logic.vvp $^
-	vvp -n build/logic/tb_sar_logic.vvp | tee build/logic/tb_sar_logic.log
-	@grep -q '^[0-9]* passed, 0 failed$$' build/logic/tb_sar_logic.log
+	$(ICARUS) -o $@ $^
+
+build/logic/logic_reset.vvp: $(LOGIC_RTL) tests/logic/logic_reset.sv
+	@mkdir -p build/logic
+	$(ICARUS) -o $@ $^
+
+build/logic/built_order.txt: tools/order_builder.py tests/cases/unit_values.txt
+	@mkdir -p build/logic
+	$(PYTHON) tools/order_builder.py tests/cases/unit_values.txt --out $@
+
+# Each run must end on its one figure line, because a run that stops early
+# can still leave vvp with exit status 0.
+logic_run = bash -o pipefail -c 'vvp -n $(1) $(3) | tee $(2)' \
+	&& test "$$(grep -c '^$(4) = [0-9]*$$' $(2))" = 1 \
+	|| { echo "ERROR $(1): the run did not finish with one '$(4)' line"; exit 1; }
+
+logic-bench: build/logic/logic_bench.vvp
+	@$(call logic_run,$<,build/logic/logic_bench.log,,failures)
+
+logic-reset: build/logic/logic_reset.vvp
+	@$(call logic_run,$<,build/logic/logic_reset.log,,unknown_outputs)
+
+logic-vcd: build/logic/logic_bench.vvp build/logic/built_order.txt
+	@$(call logic_run,$<,build/logic/logic_vcd.log,+vcd=$(LOGIC_VCD) +order=build/logic/built_order.txt,failures)

@@ -17,7 +17,7 @@ First review
    * - A host raises EN after 40 of 64 order writes. Sixteen positions repeat, bit 5 gets 20 units instead of 32 and a DC input converts 186 LSB off with nothing reported.
      - serious
      - The logic scans the register for a permutation after each write. A frame uses the written order only when the scan found one, otherwise it converts with the fixed order and holds ORD_OK low. The order builder refuses ties, a wrong count and values that are not finite and positive.
-     - Logic test cases for a partial write and a duplicate position (``make logic-test``). Builder tests on a known set in both orders and on garbled input (``tests/test_order_builder.py``).
+     - The logic_bench cases for a partial write and a duplicate position (``make logic-bench``). Builder tests on a known set in both orders and on garbled input (``tests/test_order_builder.py``).
    * - At tt the 384 order bits clocked at 3.2 MHz draw about 36 uW, and the logic about 55 uW, so the macro nears 100 uW while the transistor power row still passes.
      - serious
      - The order register is clock-gated, so only writes clock it. A goal will hold the power row plus the routed logic's power at tt to 100 uW.
@@ -37,7 +37,7 @@ First review
    * - At 1 % unit sigma over 200 seeds the cyclic rotation turns group errors into spurs at fs/4 and fs/2, and the SFDR spread ratio comes out at 0.5 to 0.8.
      - minor
      - ROT_MODE selects held, cyclic, pseudo-random step and back-and-forth rotation. The pseudo-random step is the default once the model confirms it.
-     - Every ROT_MODE in the logic test now. model_sorting prints every mode (*not built yet*).
+     - The rotation sequence of every ROT_MODE in logic_bench. model_sorting prints every mode (*not built yet*).
    * - With builds, unit measurement, DRC, LVS and faults that rerun long rows, one CI run came to about 500 CPU-minutes.
      - serious
      - CI is budgeted at 161 CPU-minutes, whole-converter decks at 10 CPU-minutes each (split by input otherwise), model_sndr at 1 CPU-minute a run, and every fault is aimed at a short row.
@@ -49,7 +49,7 @@ First review
    * - For +0.5 V at the first trial TOPP sits 0.39 V below TOPN. Wired TOPP to INP with the bit kept on CMP high, every code becomes 0.
      - minor
      - TOPN drives the comparator's INP, and CMP high keeps the bit.
-     - DC inputs of both signs in the conversion bench, the known-answer case of the logic test, and a netlist test of the comparator's wiring.
+     - DC inputs of both signs in the conversion bench, the known-answer cases of logic_bench, and a netlist test of the comparator's wiring.
    * - 0 V is the first decision level, so an exact-code test there fails on any noise.
      - minor
      - Code 512 is centred at +1.46 mV, and the DC inputs are code centres away from 0 V.

@@ -1,15 +1,24 @@
-// SAR logic testbench
+// SAR logic bench around the model
 
 `timescale 1ns / 1ps
 
-module tb_sar_logic;
+module logic_bench;
 
     localparam real HALF_PERIOD = 156.25;
     localparam real INPUT_DELAY = 20.0;
     localparam real CHECK_DELAY = 10.0;
+    localparam real VCM = 0.75;
+    localparam real LSB = 3.0 / 1024.0;
     localparam int  SCAN_LATENCY = 64;
+    localparam int  FRAME_CYCLES = 16;
+    localparam int  TRACK_CYCLES = 5;
+    localparam int  FRAME_TIMEOUT = 40;
+    localparam int  WATCHDOG_CYCLES = 120000;
+    localparam int  SINE_FRAMES = 32;
+    localparam int  SINE_CYCLES = 5;
+    localparam real SINE_PHASE = 0.3;
 
-    // Device ports
+    // Model ports
     logic        CLK = 1'b0;
     logic        RST_N = 1'b1;
     logic        EN = 1'b0;
@@ -17,10 +26,12 @@ module tb_sar_logic;
     logic        ORD_WE = 1'b0;
     logic [5:0]  ORD_ADDR = 6'd0;
     logic [5:0]  ORD_WDATA = 6'd0;
-    logic        CMP = 1'b0;
+    real         VIN_P = VCM;
+    real         VIN_N = VCM;
     logic        SAMPLE;
     logic        TOP;
     logic        CMPCLK;
+    logic        CMP;
     logic [63:0] UP_P;
     logic [63:0] UP_N;
     logic [15:0] TAP;
@@ -29,13 +40,15 @@ module tb_sar_logic;
     logic [5:0]  ORD_RDATA;
     logic        ORD_OK;
 
-    sar_logic dut (.*);
+    sortdac_model model (.*);
 
-    // Second device held in reset from time zero, so it never sees a reset edge
+    // Second model held in reset from time zero, so it never sees a reset edge
     logic        power_up_rst_n = 1'b0;
+    real         power_up_vin = VCM;
     logic        power_up_sample;
     logic        power_up_top;
     logic        power_up_cmpclk;
+    logic        power_up_cmp;
     logic [63:0] power_up_up_p;
     logic [63:0] power_up_up_n;
     logic [15:0] power_up_tap;
@@ -44,7 +57,7 @@ module tb_sar_logic;
     logic [5:0]  power_up_rdata;
     logic        power_up_ok;
 
-    sar_logic power_up (
+    sortdac_model power_up (
         .CLK       (CLK),
         .RST_N     (power_up_rst_n),
         .EN        (1'b0),
@@ -52,10 +65,12 @@ module tb_sar_logic;
         .ORD_WE    (1'b0),
         .ORD_ADDR  (ORD_ADDR),
         .ORD_WDATA (6'd0),
-        .CMP       (1'b0),
+        .VIN_P     (power_up_vin),
+        .VIN_N     (power_up_vin),
         .SAMPLE    (power_up_sample),
         .TOP       (power_up_top),
         .CMPCLK    (power_up_cmpclk),
+        .CMP       (power_up_cmp),
         .UP_P      (power_up_up_p),
         .UP_N      (power_up_up_n),
         .TAP       (power_up_tap),
@@ -67,11 +82,20 @@ module tb_sar_logic;
 
     always #(HALF_PERIOD) CLK = ~CLK;
 
+    // Stop a run that overstays its cycle count, before it prints a figure
+    int clock_cycles = 0;
+
+    always @(posedge CLK) begin
+        clock_cycles++;
+        if (clock_cycles > WATCHDOG_CYCLES)
+            $fatal(1, "logic_bench: still running after %0d cycles", WATCHDOG_CYCLES);
+    end
+
     // Case bookkeeping
     string case_name = "";
     int    case_errors = 0;
     int    cases_passed = 0;
-    int    cases_failed = 0;
+    string failed_cases [$];
 
     task automatic error(input string message);
         case_errors++;
@@ -89,45 +113,32 @@ module tb_sar_logic;
             cases_passed++;
             $display("PASS %s", case_name);
         end else begin
-            cases_failed++;
+            failed_cases.push_back(case_name);
             $display("FAIL %s (%0d errors)", case_name, case_errors);
         end
         case_name = "";
     endtask
 
-    // Ideal differential DAC and comparator
-    // The input and the DAC level are kept in half-LSB units, so a code centre
-    // is odd and a decision level is even and the comparator never ties.
-    int input_half_lsb = 1;
+    // Differential input
+    real input_volts = 0.0;
 
-    function automatic int dac_half_lsb();
-        int taps;
-        int lsb_tap;
+    task automatic set_input(input real volts);
+        input_volts = volts;
+        VIN_P = VCM + 0.5 * volts;
+        VIN_N = VCM - 0.5 * volts;
+    endtask
 
-        taps    = 0;
-        lsb_tap = 0;
-        for (int l = 0; l < 16; l++) begin
-            if (TAP[l]) begin
-                taps++;
-                lsb_tap = l;
-            end
-        end
-        if (taps != 1) return 100000;
-        return 16 * ($countones(UP_P) - $countones(UP_N)) + lsb_tap - (16 - lsb_tap);
+    function automatic real centre(input int code);
+        return (real'(code) - 511.5) * LSB;
     endfunction
 
-    always @(posedge CMPCLK) begin
-        #2;
-        CMP = input_half_lsb > dac_half_lsb();
-    end
+    function automatic int expected_code(input real volts);
+        real code;
 
-    function automatic int expected_code(input int half_lsb);
-        int code;
-
-        code = (half_lsb + 1024) >>> 1;
-        if (code < 0) code = 0;
-        if (code > 1023) code = 1023;
-        return code;
+        code = $floor(volts / LSB) + 512.0;
+        if (code < 0.0) return 0;
+        if (code > 1023.0) return 1023;
+        return int'(code);
     endfunction
 
     // Reference model of the order register
@@ -187,7 +198,8 @@ module tb_sar_logic;
     bit dvalid_model;
     bit sample_late_model;
     int last_code;
-    int random_steps [4];
+    int rotation_trace [$];
+    int fixed_order_frames;
 
     function automatic bit any_unknown();
         return (^{SAMPLE, TOP, CMPCLK, UP_P, UP_N, TAP, DOUT, DVALID, ORD_RDATA, ORD_OK}) === 1'bx;
@@ -195,18 +207,18 @@ module tb_sar_logic;
 
     task automatic reset_model();
         foreach (order_model[u]) order_model[u] = u;
-        order_ok_model   = 1;
-        scan_pending     = 0;
-        scan_count       = 0;
-        running_model    = 0;
-        cycle_model      = 15;
-        hold_model       = 0;
+        order_ok_model    = 1;
+        scan_pending      = 0;
+        scan_count        = 0;
+        running_model     = 0;
+        cycle_model       = 15;
+        hold_model        = 0;
         sample_late_model = 0;
-        trial_model      = 512;
-        rotation_model   = 0;
-        descending_model = 0;
-        written_model    = 0;
-        rotation_known   = 1;
+        trial_model       = 512;
+        rotation_model    = 0;
+        descending_model  = 0;
+        written_model     = 0;
+        rotation_known    = 1;
     endtask
 
     task automatic step_rotation(input int mode);
@@ -228,12 +240,13 @@ module tb_sar_logic;
         endcase
     endtask
 
-    // Learn a pseudo-random rotation from the first trial
-    task automatic learn_rotation();
+    // Read the rotation state from the first trial of a frame
+    // Trial 512 puts roles 0 and 1 on the P side, and that pair of groups
+    // differs for each of the four rotation states.
+    task automatic observe_rotation();
         logic [63:0] up_p;
         logic [63:0] up_n;
         int          found;
-        int          step;
 
         found = -1;
         for (int r = 0; r < 4; r++) begin
@@ -244,11 +257,13 @@ module tb_sar_logic;
             error("first trial matches no rotation state");
             return;
         end
-        step = (found - rotation_model + 4) % 4;
-        if (step == 0) error("pseudo-random rotation did not step");
-        random_steps[step]++;
-        rotation_model = found;
-        rotation_known = 1;
+        rotation_trace.push_back(found);
+        expected_switches(512, 1'b0, found, up_p, up_n);
+        if (up_p === UP_P && up_n === UP_N) fixed_order_frames++;
+        if (!rotation_known) begin
+            rotation_model = found;
+            rotation_known = 1;
+        end
     endtask
 
     // Advance the model on rising edges
@@ -277,13 +292,13 @@ module tb_sar_logic;
                 rotation_model   = 0;
                 descending_model = 0;
                 rotation_known   = 1;
-                written_model    = dut.ORD_OK;
+                written_model    = ORD_OK;
             end else begin
                 if (cycle_model == 14) begin
                     last_code = trial_model;
                     frames_done++;
-                    dvalid_model = 1;
-                    written_model = dut.ORD_OK;
+                    dvalid_model  = 1;
+                    written_model = ORD_OK;
                     step_rotation(ROT_MODE);
                 end
                 cycle_model = (cycle_model + 1) % 16;
@@ -343,7 +358,7 @@ module tb_sar_logic;
         if (CMPCLK !== 1'b0) error("CMPCLK high while CLK is low");
         if (SAMPLE !== sample_late_model)
             error($sformatf("SAMPLE %b after the fall in cycle %0d", SAMPLE, cycle_model));
-        if (running_model && cycle_model == 4 && !rotation_known) learn_rotation();
+        if (running_model && cycle_model == 4) observe_rotation();
         check_switches();
     endtask
 
@@ -365,8 +380,11 @@ module tb_sar_logic;
         if (TAP !== 16'd1 << (trial_model % 16)) error($sformatf("TAP %h for trial %0d", TAP, trial_model));
     endtask
 
-    // Results
-    int results [$];
+    // Record the input at the sampling instant and each result
+    real sampled_volts [$];
+    int  results [$];
+
+    always @(negedge TOP) if (RST_N) sampled_volts.push_back(input_volts);
 
     task automatic check_result();
         if (DOUT !== 10'(last_code)) error($sformatf("DOUT %0d, comparator decided %0d", DOUT, last_code));
@@ -385,8 +403,8 @@ module tb_sar_logic;
 
     task automatic apply_reset();
         #(INPUT_DELAY);
-        RST_N = 1'b0;
-        EN    = 1'b0;
+        RST_N  = 1'b0;
+        EN     = 1'b0;
         ORD_WE = 1'b0;
         reset_model();
         frames_done = 0;
@@ -418,64 +436,199 @@ module tb_sar_logic;
         end
     endtask
 
+    // Wait for the frame after the given count, or give up after a cycle limit
+    task automatic wait_frame(input int count, output bit finished);
+        int waited;
+
+        waited = 0;
+        while (frames_done == count && waited < FRAME_TIMEOUT) begin
+            next_edge();
+            waited++;
+        end
+        finished = frames_done != count;
+        if (!finished) error($sformatf("no result within %0d cycles", FRAME_TIMEOUT));
+    endtask
+
+    // Check the observed rotation states against the mode's sequence
+    task automatic check_rotation_trace(input int mode);
+        int    triangle [6] = '{0, 1, 2, 3, 2, 1};
+        int    step_count [4] = '{0, 0, 0, 0};
+        int    sizes_used;
+        int    expected;
+        int    step;
+        string shown;
+
+        shown = "";
+        foreach (rotation_trace[i]) begin
+            if (i < 16) shown = {shown, $sformatf(" %0d", rotation_trace[i])};
+            if (mode == 2 && i > 0) begin
+                step = (rotation_trace[i] - rotation_trace[i - 1] + 4) % 4;
+                step_count[step]++;
+                if (step == 0) error($sformatf("pseudo-random rotation did not step in frame %0d", i));
+                continue;
+            end
+            case (mode)
+                1: expected = i % 4;
+                3: expected = triangle[i % 6];
+                default: expected = 0;
+            endcase
+            if (rotation_trace[i] != expected)
+                error($sformatf("frame %0d in rotation state %0d, expected %0d", i, rotation_trace[i], expected));
+        end
+
+        if (mode == 2) begin
+            sizes_used = 0;
+            for (int s = 1; s < 4; s++) if (step_count[s] > 0) sizes_used++;
+            if (rotation_trace.size() > 8 && sizes_used < 2) error("pseudo-random rotation used a single step size");
+            if (rotation_trace.size() >= 64 && sizes_used < 3) error("pseudo-random rotation left out a step size");
+            $display("     steps of 1, 2 and 3 taken %0d, %0d and %0d times",
+                     step_count[1], step_count[2], step_count[3]);
+        end
+        $display("     rotation states of the first frames:%s", shown);
+    endtask
+
     // Convert a list of inputs, one a frame, and check each code
-    int frame_inputs [$];
+    real frame_inputs [$];
 
     task automatic convert(input int mode);
-        int done;
+        int count;
+        bit finished;
 
         ROT_MODE = 2'(mode);
         results.delete();
-        foreach (random_steps[s]) random_steps[s] = 0;
-        input_half_lsb = frame_inputs[0];
+        sampled_volts.delete();
+        rotation_trace.delete();
+        fixed_order_frames = 0;
+        set_input(frame_inputs[0]);
         EN = 1'b1;
-        done = frames_done;
+        count = frames_done;
         foreach (frame_inputs[i]) begin
-            input_half_lsb = frame_inputs[i];
-            while (frames_done == done + i) next_edge();
+            set_input(frame_inputs[i]);
+            wait_frame(count + i, finished);
+            if (!finished) break;
         end
         next_edge();
         EN = 1'b0;
         cycles(2);
+
         if (results.size() != frame_inputs.size())
             error($sformatf("%0d codes for %0d inputs", results.size(), frame_inputs.size()));
         foreach (results[i]) begin
-            if (i < frame_inputs.size() && results[i] != expected_code(frame_inputs[i]))
-                error($sformatf("input %0d half-LSB gave code %0d, expected %0d",
+            if (i >= frame_inputs.size()) break;
+            if (sampled_volts[i] != frame_inputs[i])
+                error($sformatf("frame %0d sampled %.6f V, expected %.6f V", i, sampled_volts[i], frame_inputs[i]));
+            if (results[i] != expected_code(frame_inputs[i]))
+                error($sformatf("input %.6f V gave code %0d, expected %0d",
                                 frame_inputs[i], results[i], expected_code(frame_inputs[i])));
         end
-        if (mode == 2 && frame_inputs.size() > 8) begin
-            int distinct;
-
-            distinct = 0;
-            for (int s = 1; s < 4; s++) if (random_steps[s] > 0) distinct++;
-            if (distinct < 2) error("pseudo-random rotation used a single step size");
-        end
-        $display("     %0d frames converted in ROT_MODE %0d", results.size(), mode);
+        $display("     ROT_MODE %0d: %0d codes, %0d frames on the fixed order",
+                 mode, results.size(), fixed_order_frames);
+        check_rotation_trace(mode);
     endtask
 
-    function automatic int centre(input int code);
-        return 2 * code - 1023;
-    endfunction
-
-    // Test orders
+    // Test orders and inputs
     logic [63:0][5:0] sorted_order;
     logic [63:0][5:0] identity_order;
-    int known_inputs [$];
+    logic [63:0][5:0] built_order;
+    real              known_inputs [$];
+    real              every_code [$];
 
-    initial begin
-        logic [63:0][5:0] duplicate_order;
+    task automatic make_inputs();
+        int known_codes [14] = '{0, 1, 31, 170, 341, 500, 511, 512, 523, 683, 854, 992, 1022, 1023};
 
         for (int u = 0; u < 64; u++) begin
             sorted_order[u]   = 6'((u * 37 + 11) % 64);
             identity_order[u] = 6'(u);
         end
-        known_inputs = '{centre(0), centre(1), centre(31), centre(170), centre(341), centre(500),
-                         centre(511), centre(512), centre(523), centre(683), centre(854), centre(992),
-                         centre(1022), centre(1023), -1500, 1500, 1, -1};
+
+        known_inputs.delete();
+        foreach (known_codes[k]) known_inputs.push_back(centre(known_codes[k]));
+        known_inputs.push_back(-2.197);
+        known_inputs.push_back(2.197);
+        known_inputs.push_back(0.5 * LSB);
+        known_inputs.push_back(-0.5 * LSB);
+
+        // Visit every code in a stride order so that neighbouring frames differ
+        every_code.delete();
+        for (int i = 0; i < 1024; i++) every_code.push_back(centre((i * 397 + 5) % 1024));
+    endtask
+
+    // Read 'slot position' lines from the order builder
+    task automatic read_order_file(input string file);
+        int    handle;
+        int    slot;
+        int    position;
+        int    count;
+        string line;
+
+        handle = $fopen(file, "r");
+        if (handle == 0) $fatal(1, "logic_bench: can't open the order file %s", file);
+        count = 0;
+        while (!$feof(handle)) begin
+            line = "";
+            void'($fgets(line, handle));
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            if ($sscanf(line, "%d %d", slot, position) != 2 || slot != count || position < 0 || position > 63)
+                $fatal(1, "logic_bench: unreadable line in %s: %s", file, line);
+            built_order[slot] = 6'(position);
+            count++;
+        end
+        $fclose(handle);
+        if (count != 64) $fatal(1, "logic_bench: %s holds %0d slots, expected 64", file, count);
+    endtask
+
+    // Power workload for the OpenROAD activity
+    // The sine is held at its value at each frame's sampling instant, so each
+    // code can be checked exactly.
+    task automatic power_workload(input string vcd_file, input string order_file);
+        real amplitude;
+
+        start_case("power workload");
+        read_order_file(order_file);
+        apply_reset();
+        write_order(built_order, 64);
+        cycles(SCAN_LATENCY + 1);
+        if (ORD_OK !== 1) error("ORD_OK low after writing the built order");
+        read_back(built_order);
+
+        amplitude = 1.5 * 10.0 ** (-1.0 / 20.0);
+        frame_inputs.delete();
+        for (int i = 0; i < SINE_FRAMES; i++)
+            frame_inputs.push_back(amplitude * $sin(6.283185307179586 * SINE_CYCLES * i / SINE_FRAMES + SINE_PHASE));
+
+        $dumpfile(vcd_file);
+        $dumpvars(0, model.dut);
+        convert(2);
+        $dumpflush;
+        if (written_model !== 1) error("built order not in use");
+        $display("     %0d frames of a -1 dBFS sine (%0d cycles) dumped to %s, scope logic_bench.model.dut",
+                 SINE_FRAMES, SINE_CYCLES, vcd_file);
+        end_case();
+    endtask
+
+    task automatic finish();
+        foreach (failed_cases[i]) $display("failed case: %s", failed_cases[i]);
+        $display("%0d cases passed, %0d failed", cases_passed, failed_cases.size());
+        $display("failures = %0d", failed_cases.size());
+        $finish(0);
+    endtask
+
+    initial begin
+        logic [63:0][5:0] duplicate_order;
+        string            vcd_file;
+        string            order_file;
 
         $timeformat(-9, 1, " ns", 0);
-        $display("SAR logic testbench");
+        make_inputs();
+
+        if ($value$plusargs("vcd=%s", vcd_file)) begin
+            if (!$value$plusargs("order=%s", order_file)) $fatal(1, "logic_bench: +vcd needs +order=FILE");
+            $display("logic_bench: power workload only, order from %s", order_file);
+            power_workload(vcd_file, order_file);
+            finish();
+        end
+
+        $display("logic_bench: SAR logic around the ideal model");
 
         start_case("reset state");
         apply_reset();
@@ -495,13 +648,19 @@ module tb_sar_logic;
         for (int u = 0; u < 64; u++) begin
             ORD_ADDR = 6'(u);
             #1;
-            if (power_up_rdata !== 6'(u)) error($sformatf("slot %0d reads %0d after a reset without an edge", u, power_up_rdata));
+            if (power_up_rdata !== 6'(u))
+                error($sformatf("slot %0d reads %0d after a reset without an edge", u, power_up_rdata));
         end
-        if (dut.ctrl.lfsr !== power_up.ctrl.lfsr) error("LFSR not at its seed after a reset without an edge");
+        if (model.dut.ctrl.lfsr !== power_up.dut.ctrl.lfsr) error("LFSR not at its seed after a reset without an edge");
         end_case();
 
         start_case("known answers, fixed order, ROT_MODE 0");
         frame_inputs = known_inputs;
+        convert(0);
+        end_case();
+
+        start_case("every code, fixed order, ROT_MODE 0");
+        frame_inputs = every_code;
         convert(0);
         end_case();
 
@@ -518,6 +677,15 @@ module tb_sar_logic;
             frame_inputs = known_inputs;
             convert(mode);
             if (written_model !== 1) error("written order not in use");
+            end_case();
+        end
+
+        for (int mode = 0; mode < 4; mode++) begin
+            start_case($sformatf("every code, written order, ROT_MODE %0d", mode));
+            frame_inputs = every_code;
+            convert(mode);
+            if (written_model !== 1) error("written order not in use");
+            if (fixed_order_frames != 0) error("a frame used the fixed order");
             end_case();
         end
 
@@ -542,6 +710,7 @@ module tb_sar_logic;
         frame_inputs = '{centre(5), centre(333), centre(777)};
         convert(1);
         if (written_model !== 0) error("partial order in use");
+        if (fixed_order_frames != 3) error($sformatf("%0d of 3 frames on the fixed order", fixed_order_frames));
         end_case();
 
         start_case("duplicate position");
@@ -557,6 +726,7 @@ module tb_sar_logic;
         frame_inputs = '{centre(64), centre(960), centre(512)};
         convert(1);
         if (written_model !== 0) error("order with a duplicate in use");
+        if (fixed_order_frames != 3) error($sformatf("%0d of 3 frames on the fixed order", fixed_order_frames));
         write_entry(5, sorted_order[5]);
         cycles(SCAN_LATENCY + 1);
         if (ORD_OK !== 1) error("ORD_OK low after the repair");
@@ -567,13 +737,45 @@ module tb_sar_logic;
 
         start_case("EN falling inside a frame");
         ROT_MODE = 2'd1;
-        input_half_lsb = centre(300);
+        set_input(centre(300));
         EN = 1'b1;
         cycles(9);
         EN = 1'b0;
         cycles(4);
         frame_inputs = '{centre(700), centre(20)};
         convert(1);
+        end_case();
+
+        // Change the input late in the first tracking phase, which only a
+        // full-length track of five cycles carries into the code
+        start_case("first frame after EN rises tracks in full");
+        begin
+            realtime top_rise;
+            realtime top_fall;
+            int      count;
+            bit      finished;
+
+            ROT_MODE = 2'd2;
+            results.delete();
+            set_input(centre(250));
+            EN = 1'b1;
+            count = frames_done;
+            @(posedge TOP);
+            top_rise = $realtime;
+            cycles(TRACK_CYCLES - 2);
+            set_input(centre(800));
+            @(negedge TOP);
+            top_fall = $realtime;
+            wait_frame(count, finished);
+            next_edge();
+            EN = 1'b0;
+            cycles(2);
+            if (top_fall - top_rise != TRACK_CYCLES * 2.0 * HALF_PERIOD)
+                error($sformatf("TOP high for %.1f ns, expected %.1f ns",
+                                top_fall - top_rise, TRACK_CYCLES * 2.0 * HALF_PERIOD));
+            if (results.size() < 1) error("no code from the first frame");
+            else if (results[0] != 800) error($sformatf("first frame gave code %0d, expected 800", results[0]));
+        end
         end_case();
 
         start_case("reset inside a conversion");
@@ -597,8 +799,7 @@ module tb_sar_logic;
         convert(0);
         end_case();
 
-        $display("%0d passed, %0d failed", cases_passed, cases_failed);
-        $finish(0);
+        finish();
     end
 
 endmodule
