@@ -7,9 +7,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout layout-png test convert clean
+.PHONY: all netlists rtl model layout layout-png test convert clean
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 # eight DC inputs at tt
 convert: all
@@ -92,3 +92,15 @@ logic-test: $(LOGIC_RTL) tests/logic/tb_sar_logic.sv
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/tb_sar_logic.vvp $^
 	vvp -n build/logic/tb_sar_logic.vvp | tee build/logic/tb_sar_logic.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/logic/tb_sar_logic.log
+
+# real-number model under the model benches
+MODEL_SOURCES := model/model_support.sv model/sampler_model.sv model/cdac_model.sv model/comparator_model.sv \
+	model/sortdac_model.sv $(LOGIC_RTL) benches/model_harness.sv
+
+model: build/model/model_harness
+
+build/model/model_harness: $(MODEL_SOURCES)
+	rm -rf build/model/obj && mkdir -p build/model
+	verilator --binary --timing --timescale 1ns/1ps -j 2 -Wno-TIMESCALEMOD --top-module model_harness \
+		-Mdir build/model/obj $^ > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	cp build/model/obj/Vmodel_harness $@

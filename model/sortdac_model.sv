@@ -1,0 +1,105 @@
+// sortdac real-number model
+
+`timescale 1ns / 1ps
+
+module sortdac_model (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        EN,
+    input  logic [1:0]  ROT_MODE,
+    input  logic        ORD_WE,
+    input  logic [5:0]  ORD_ADDR,
+    input  logic [5:0]  ORD_WDATA,
+    input  real         VIN_P,
+    input  real         VIN_N,
+    output logic        SAMPLE,
+    output logic        TOP,
+    output logic        CMPCLK,
+    output logic        CMP,
+    output logic [63:0] UP_P,
+    output logic [63:0] UP_N,
+    output logic [15:0] TAP,
+    output logic [9:0]  DOUT,
+    output logic        DVALID,
+    output logic [5:0]  ORD_RDATA,
+    output logic        ORD_OK
+);
+
+    real sampled_p;
+    real sampled_n;
+    real charge_noise_p;
+    real charge_noise_n;
+    real top_start_p;
+    real top_target_p;
+    real changed_p_ns;
+    real top_start_n;
+    real top_target_n;
+    real changed_n_ns;
+
+    sar_logic dut (
+        .CLK       (CLK),
+        .RST_N     (RST_N),
+        .EN        (EN),
+        .ROT_MODE  (ROT_MODE),
+        .ORD_WE    (ORD_WE),
+        .ORD_ADDR  (ORD_ADDR),
+        .ORD_WDATA (ORD_WDATA),
+        .CMP       (CMP),
+        .SAMPLE    (SAMPLE),
+        .TOP       (TOP),
+        .CMPCLK    (CMPCLK),
+        .UP_P      (UP_P),
+        .UP_N      (UP_N),
+        .TAP       (TAP),
+        .DOUT      (DOUT),
+        .DVALID    (DVALID),
+        .ORD_RDATA (ORD_RDATA),
+        .ORD_OK    (ORD_OK)
+    );
+
+    sampler_model sampler (
+        .TOP            (TOP),
+        .VIN_P          (VIN_P),
+        .VIN_N          (VIN_N),
+        .sampled_p      (sampled_p),
+        .sampled_n      (sampled_n),
+        .charge_noise_p (charge_noise_p),
+        .charge_noise_n (charge_noise_n)
+    );
+
+    cdac_model #(.N_SIDE(1'b0)) cdac_p (
+        .SAMPLE       (SAMPLE),
+        .TOP          (TOP),
+        .UP           (UP_P),
+        .TAP          (TAP),
+        .sampled      (sampled_p),
+        .charge_noise (charge_noise_p),
+        .top_start    (top_start_p),
+        .top_target   (top_target_p),
+        .changed_ns   (changed_p_ns)
+    );
+
+    cdac_model #(.N_SIDE(1'b1)) cdac_n (
+        .SAMPLE       (SAMPLE),
+        .TOP          (TOP),
+        .UP           (UP_N),
+        .TAP          (TAP),
+        .sampled      (sampled_n),
+        .charge_noise (charge_noise_n),
+        .top_start    (top_start_n),
+        .top_target   (top_target_n),
+        .changed_ns   (changed_n_ns)
+    );
+
+    comparator_model comparator (
+        .CMPCLK       (CMPCLK),
+        .top_start_p  (top_start_p),
+        .top_target_p (top_target_p),
+        .changed_p_ns (changed_p_ns),
+        .top_start_n  (top_start_n),
+        .top_target_n (top_target_n),
+        .changed_n_ns (changed_n_ns),
+        .CMP          (CMP)
+    );
+
+endmodule
