@@ -13,7 +13,7 @@ module model_harness;
     localparam int  SAMPLE_EDGE = ENABLE_EDGE + 6;
     localparam int  TRIAL_EDGE = SAMPLE_EDGE + 1;
     localparam int  FRAME_EDGES = 16;
-    localparam int  MAX_FRAMES = 1 << 18;
+    localparam int  MAX_FRAMES = 1 << 20;
 
     logic        CLK = 1'b0;
     logic        RST_N = 1'b1;
