@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl model layout layout-png test convert clean
+.PHONY: all netlists rtl model layout layout-png test convert clean sweep linearity spectrum-plot
 
 all: netlists rtl model layout
 
@@ -104,3 +104,22 @@ build/model/model_harness: $(MODEL_SOURCES)
 	verilator --binary --timing --timescale 1ns/1ps -j 2 -Wno-TIMESCALEMOD --top-module model_harness \
 		-Mdir build/model/obj $^ > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 	cp build/model/obj/Vmodel_harness $@
+
+# model runs outside CI, results committed under doc/results with their plots
+LINEARITY_CORNER ?= ff_hot
+
+sweep: all
+	signoff sim signoff/sortdac.toml model_sweep --corner tt --out build/sweep
+	@mkdir -p doc/results
+	{ echo "# written by make sweep: benches/model_sorting.py through signoff sim, tt block parameters"; \
+	  cat build/sweep/spec/model_sweep/tt/sweep.csv; } > doc/results/sweep.csv
+	$(PYTHON) tools/plots.py sweep doc/results/sweep.csv doc/plots/sweep.png \
+		--caption "make sweep: model, 200 seeds a point, tt block parameters"
+
+linearity: all
+	signoff sim signoff/sortdac.toml model_linearity --corner $(LINEARITY_CORNER) --samples 2 --out build/linearity
+	@mkdir -p doc/results
+	{ echo "# written by make linearity: benches/model_linearity.py through signoff sim, $(LINEARITY_CORNER) sample 1"; \
+	  cat build/linearity/spec/model_linearity/$(LINEARITY_CORNER)_sample_1/linearity.csv; } > doc/results/linearity.csv
+	$(PYTHON) tools/plots.py linearity doc/results/linearity.csv doc/plots/linearity.png \
+		--caption "make linearity: model, code density, $(LINEARITY_CORNER) block parameters, mismatch sample 1"
