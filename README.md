@@ -55,6 +55,20 @@ Run the tests and the whole sign-off of both configurations, `signoff/sortdac.to
 make test
 ```
 
+### Logic benches
+
+The SAR logic is checked in Icarus by two command benches, which `make test` runs through `signoff run`. You can also run each on its own:
+
+| Target | Bench | Last line |
+|---|---|---|
+| `make logic-bench` | `tests/logic/logic_bench.sv`, sar_logic inside the ideal real-number model | `failures = N`, the number of failed cases |
+| `make logic-reset` | `tests/logic/logic_reset.sv`, sar_logic alone, RST_N low from time zero | `unknown_outputs = N`, output bits seen X or Z after the release |
+| `make logic-vcd` | the power workload of `logic_bench.sv` alone | `failures = N` for its one case |
+
+logic_bench converts every code centre in each ROT_MODE, writes and reads back the order register, and checks the unit switches, the rotation sequence, ORD_OK, writes while EN is high, EN falling inside a frame and reset inside a conversion. A target that can't compile or run, or whose run ends without its last line, exits non-zero.
+
+The power workload writes the order that `tools/order_builder.py` builds from `tests/cases/unit_values.txt`, converts 32 frames of a -1 dBFS sine (5 cycles, 31.25 kHz) in ROT_MODE 2, and dumps the sar_logic instance to `build/logic/sar_logic.vcd` (set `LOGIC_VCD` to move it). The VCD scope of that instance is `logic_bench.model.dut`.
+
 ## Converter
 
 The input is sampled on the bottom plates. During tracking the top plates sit on VCM (tap 8 of the string) and the 64 MSB bottom plates of each side sit on the input bus behind the bootstrapped switch. TOP falling is the sampling instant. For a trial code c = 16 k + l the P side puts k units on VREFP and its LSB unit on tap l, and the N side puts 63 - k units on VREFP and its LSB unit on tap 16 - l, so the threshold is (c - 512) LSB with LSB = 2 VREF / 1024 = 2.93 mV. DOUT is offset binary, and code c covers differential inputs from (c - 512) to (c - 511) LSB.
