@@ -746,9 +746,9 @@ module logic_bench;
         convert(1);
         end_case();
 
-        // Change the input late in the first tracking phase, which only a
-        // full-length track of five cycles carries into the code
-        start_case("first frame after EN rises tracks in full");
+        // Stop a frame in its bit cycles, then change the input late in the
+        // next tracking phase, which only a full five-cycle track carries into the code
+        start_case("first frame after EN rises again tracks in full");
         begin
             realtime top_rise;
             realtime top_fall;
@@ -756,6 +756,11 @@ module logic_bench;
             bit      finished;
 
             ROT_MODE = 2'd2;
+            set_input(centre(600));
+            EN = 1'b1;
+            cycles(9);
+            EN = 1'b0;
+            cycles(4);
             results.delete();
             set_input(centre(250));
             EN = 1'b1;
