@@ -23,6 +23,7 @@ module comparator_model (
     longint unsigned state;
 
     // Load the offset, the input noise and the settling time constant
+    // CMP stays unknown until the first decision, as the SR latch has no reset.
     initial begin
         void'($value$plusargs("model_params=%s", parameter_file));
         void'($value$plusargs("model_seed=%d", seed));
@@ -30,7 +31,7 @@ module comparator_model (
         noise_rms = 1e-6 * parameter_value(parameter_file, "comparator_noise_uv", 0, 0.0);
         tau_ns    = parameter_value(parameter_file, "settling_tau_ns", 0, 0.0);
         state     = seed_state(seed, 2);
-        CMP       = 1'b0;
+        CMP       = 1'bx;
     end
 
     // Top plate at this instant, from its last step
