@@ -41,7 +41,7 @@ The drawn array measures 33.5 um by 34.9 um (1168 um²) with 143.5 fF of extract
 
 ## Use
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, xschem, Magic, Python 3 with pytest, and the `signoff` sign-off tool. `make layout-png`, which redraws the picture of the array, also needs the klayout module of the Python in `PYTHON_EXE`. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, xschem, Magic, Python 3 with pytest and numpy, and the `signoff` sign-off tool. `make layout-png`, which redraws the picture of the array, also needs the klayout module of the Python in `PYTHON_EXE`. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Convert the eight DC inputs at the typical corner and print their codes:
 
