@@ -15,6 +15,10 @@ import model_run  # noqa: E402
 CODES = [31, 170, 341, 500, 523, 683, 854, 992]
 DECK = ROOT / "benches" / "conversion.sp"
 HOST_UNITS = ROOT / "tests" / "cases" / "unit_values.txt"
+# The sampling path's deck needs a moving input to tell lag from error, so the DC inputs take the error
+# at 10 kHz, the input of the sampling_error row.
+SAMPLING_HZ = 10e3
+
 CODE_LINE = re.compile(r"^code_(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -63,7 +67,7 @@ def main():
         # Take the block parameters of this corner
         parameters = workdir / "model_params.txt"
         print("model_agreement: block simulations", flush=True)
-        model_run.block_parameters(parameters, input_hz=None, workdir=workdir)
+        model_run.block_parameters(parameters, SAMPLING_HZ, workdir)
 
         # Convert the eight inputs on transistors
         deck = workdir / "conversion.sp"

@@ -43,23 +43,25 @@ def main(argv=None):
         for name, order_file, mode in (("sorted", order, model_run.RECOMMENDED_ROT_MODE), ("fixed", None, 0)):
             print(f"model_linearity: {name} order, {POINTS} points", flush=True)
             codes = model_run.run(levels, workdir, parameters_file, order_file, mode, seed, name)
-            results[name] = spectrum.linearity(codes)
+            dnl, inl = spectrum.linearity(codes)
+            results[name] = {"dnl": dnl, "inl": inl}
     except (model_run.ModelError, spectrum.SpectrumError, OSError) as error:
         print(f"model_linearity: error: {error}", file=sys.stderr)
         return 2
 
     if args.table:
         lines = ["code,inl_sorted_lsb,dnl_sorted_lsb,inl_fixed_lsb,dnl_fixed_lsb"]
+        # Put the INL of transition c (the lower edge of code c) beside the DNL of code c
         sorted_result, fixed_result = results["sorted"], results["fixed"]
-        for index, code in enumerate(sorted_result["codes"]):
-            lines.append(f"{code},{sorted_result['inl'][index]:.4f},{sorted_result['dnl'][index]:.4f},"
-                         f"{fixed_result['inl'][index]:.4f},{fixed_result['dnl'][index]:.4f}")
+        for code in range(1, len(sorted_result["dnl"]) + 1):
+            lines.append(f"{code},{sorted_result['inl'][code - 1]:.4f},{sorted_result['dnl'][code - 1]:.4f},"
+                         f"{fixed_result['inl'][code - 1]:.4f},{fixed_result['dnl'][code - 1]:.4f}")
         Path(args.table).write_text("\n".join(lines) + "\n")
         print(f"model_linearity: wrote {args.table}")
 
     for name, result in results.items():
-        print(f"inl_{name}_lsb = {result['inl_lsb']:.4f}")
-        print(f"dnl_{name}_lsb = {result['dnl_lsb']:.4f}")
+        print(f"inl_{name}_lsb = {spectrum.worst(result['inl']):.4f}")
+        print(f"dnl_{name}_lsb = {spectrum.worst(result['dnl']):.4f}")
     return 0
 
 

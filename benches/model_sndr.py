@@ -38,7 +38,7 @@ def main():
         print(f"model_sndr: {POINTS} points, {cycles} cycles, ROT_MODE {model_run.RECOMMENDED_ROT_MODE}", flush=True)
         levels = model_run.sine_levels(POINTS, cycles, AMPLITUDE_DBFS, parameters[("vref", 0)])
         codes = model_run.run(levels, workdir, parameters_file, order, model_run.RECOMMENDED_ROT_MODE, seed, "sine")
-        figures = spectrum.sine_figures(codes, cycles)
+        figures = spectrum.sine_metrics(codes, cycles)
     except (model_run.ModelError, spectrum.SpectrumError, OSError) as error:
         print(f"model_sndr: error: {error}", file=sys.stderr)
         return 2

@@ -33,10 +33,10 @@ def run_seed(parameters, sigma, seed, workdir, cycles, levels):
 
     results = {}
     codes = model_run.run(levels, workdir, parameters_file, None, 0, seed, "fixed")
-    results["fixed"] = spectrum.sine_figures(codes, cycles)
+    results["fixed"] = spectrum.sine_metrics(codes, cycles)
     for mode in ROT_MODES:
         codes = model_run.run(levels, workdir, parameters_file, order, mode, seed, f"sorted_rot{mode}")
-        results[f"rot{mode}"] = spectrum.sine_figures(codes, cycles)
+        results[f"rot{mode}"] = spectrum.sine_metrics(codes, cycles)
     return results
 
 

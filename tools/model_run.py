@@ -94,8 +94,7 @@ def build_order(parameters, workdir, name="order"):
 
 def block_parameters(path, input_hz, workdir):
     """Block simulations of this corner and sample, written as a model parameter file."""
-    command = ["python3", str(ROOT / "tools" / "block_params.py"), "--out", str(path)]
-    command += ["--dc"] if input_hz is None else ["--input-hz", f"{input_hz:.6g}"]
+    command = ["python3", str(ROOT / "tools" / "block_params.py"), "--out", str(path), "--input-hz", f"{input_hz:.9g}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(workdir)))
     Path(workdir, "block_params.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not Path(path).is_file():

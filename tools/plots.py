@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -15,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spectrum  # noqa: E402
 
+SAMPLE_RATE_HZ = 200e3
 SIZE = (6.4, 3.6)
 DPI = 100
 
@@ -75,10 +77,13 @@ def plot_linearity(table, output, caption):
 def plot_spectrum(codes_file, cycles, output, caption):
     """Output spectrum of one model run, in dB below full scale."""
     codes = spectrum.read_codes(codes_file)
-    frequencies, levels = spectrum.power_spectrum_dbfs(codes)
+    power = spectrum.power_spectrum(codes - codes.mean())
+    full_scale = (len(codes) * 512) ** 2 / 2
+    levels = 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
+    frequencies = np.arange(len(power)) * SAMPLE_RATE_HZ / len(codes)
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot([f / 1e3 for f in frequencies], levels, linewidth=0.5)
-    figures = spectrum.sine_figures(codes, cycles)
+    axis.plot(frequencies / 1e3, levels, linewidth=0.5)
+    figures = spectrum.sine_metrics(codes, cycles)
     axis.set_title(f"SNDR {figures['sndr_db']:.1f} dB, SFDR {figures['sfdr_db']:.1f} dB", fontsize=9)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("dBFS")
