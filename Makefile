@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl model layout layout-png test convert clean sweep linearity spectrum-plot
+.PHONY: all netlists rtl model layout layout-png test convert clean sweep linearity spectrum
 
 all: netlists rtl model layout
 
@@ -148,3 +148,12 @@ logic-reset: build/logic/logic_reset.vvp
 
 logic-vcd: build/logic/logic_bench.vvp build/logic/built_order.txt
 	@$(call logic_run,$<,build/logic/logic_vcd.log,+vcd=$(LOGIC_VCD) +order=build/logic/built_order.txt,failures)
+
+SPECTRUM_CORNER ?= ff_hot
+SPECTRUM_SAMPLE ?= 2
+
+spectrum: all
+	signoff sim signoff/sortdac.toml model_sndr --corner $(SPECTRUM_CORNER) --samples 2 --out build/spectrum
+	$(PYTHON) tools/plots.py spectrum build/spectrum/spec/model_sndr/$(SPECTRUM_CORNER)_sample_$(SPECTRUM_SAMPLE)/sine_codes.txt \
+		doc/plots/spectrum.png --cycles 4091 \
+		--caption "make spectrum: model, $(SPECTRUM_CORNER) block parameters, mismatch sample $(SPECTRUM_SAMPLE), 8192 points"

@@ -83,7 +83,7 @@ def main():
         # Convert the same inputs on the model, with the host's order and rotation
         order = model_run.order_from_units(HOST_UNITS, workdir)
         levels = [(code - 511.5) * model_run.LSB_V for code in CODES]
-        seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+        seed = int(os.environ.get("SIGNOFF_SEED") or "1")
         model = model_run.run(levels, workdir, parameters, order, rot_mode=model_run.HOST_ROT_MODE, seed=seed,
                               name="agreement")
     except (model_run.ModelError, OSError) as error:

@@ -21,7 +21,7 @@ TARGET_HZ = 99.9e3
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model_sndr")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or "1")
     cycles = model_run.coherent_cycles(POINTS, TARGET_HZ)
     input_hz = cycles * model_run.SAMPLE_RATE_HZ / POINTS
 
