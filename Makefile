@@ -55,7 +55,7 @@ layout-png: build/layout/cdac_array.gds
 LOGIC_RTL := rtl/sar_logic.sv rtl/sar_ctrl.sv rtl/order_reg.sv rtl/unit_map.sv rtl/clock_gate.sv
 VLNGGEN := ngspice vlnggen -- --build-jobs 2 --no-timing
 
-.PHONY: logic-test
+.PHONY: logic-test flow
 
 rtl: build/rtl/sar_logic.so build/rtl/conversion_host.so
 
@@ -92,3 +92,7 @@ logic-test: $(LOGIC_RTL) tests/logic/tb_sar_logic.sv
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/tb_sar_logic.vvp $^
 	vvp -n build/logic/tb_sar_logic.vvp | tee build/logic/tb_sar_logic.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/logic/tb_sar_logic.log
+
+# SAR logic through the OpenROAD flow
+flow:
+	flow/run_flow.sh build/flow

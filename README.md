@@ -49,6 +49,12 @@ Convert the eight DC inputs at the typical corner and print their codes:
 make convert
 ```
 
+Take sar_logic through the OpenROAD flow on sky130_fd_sc_hd into `build/flow`, and print its routing violations, its worst slack at the slow and fast corners and its power at tt (doc/logic_flow.md):
+
+```
+make flow
+```
+
 Run the tests and the whole sign-off of both configurations, `signoff/sortdac.toml` for the converter and `signoff/cdac_array.toml` for the drawn array (this is what CI runs):
 
 ```
@@ -113,9 +119,10 @@ In SPICE the converter is `sortdac` in `design/sortdac.spice`, with `sortdac_ana
 | design/ | xschem leaf cells and the SPICE levels above them |
 | layout/ | Magic script of the drawn cdac_array |
 | rtl/ | sar_logic and its d_cosim wrapper |
+| flow/ | OpenROAD flow configuration, constraints, scripts and clock gate of sar_logic |
 | benches/ | ngspice benches and the conversion bench's host |
 | offline/ | configurations and decks of the runs made outside CI (corner crossings, reference bond wires, StrongARM noise check) |
 | tools/ | unit measurement, order builder, top netlist writer, sampling deck writer, layout picture |
 | signoff/ | sortdac.toml, cdac_array.toml, the locked limits, the pending list |
 | tests/ | pytest and logic tests; tests/cases/ holds the project's own inputs and tests/faults/ the planted faults |
-| doc/ | design review, design failure notes, array layout, corner crossings, comparator noise, reference pins |
+| doc/ | design review, design failure notes, array layout, corner crossings, comparator noise, reference pins, logic flow |
