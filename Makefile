@@ -54,6 +54,8 @@ layout-png: build/layout/cdac_array.gds
 LOGIC_RTL := rtl/sar_logic.sv rtl/sar_ctrl.sv rtl/order_reg.sv rtl/unit_map.sv rtl/clock_gate.sv
 VLNGGEN := ngspice vlnggen -- --build-jobs 2 --no-timing
 
+.PHONY: flow
+
 rtl: build/rtl/sar_logic.so build/rtl/conversion_host.so
 
 # Verilator lists ports by storage size, so each build checks the port order
@@ -157,3 +159,7 @@ spectrum: all
 	$(PYTHON) tools/plots.py spectrum build/spectrum/spec/model_sndr/$(SPECTRUM_CORNER)_sample_$(SPECTRUM_SAMPLE)/sine_codes.txt \
 		doc/plots/spectrum.png --cycles 4091 \
 		--caption "make spectrum: model, $(SPECTRUM_CORNER) block parameters, mismatch sample $(SPECTRUM_SAMPLE), 8192 points"
+
+# SAR logic through the OpenROAD flow
+flow:
+	flow/run_flow.sh build/flow
