@@ -99,7 +99,7 @@ module logic_bench;
 
     task automatic error(input string message);
         case_errors++;
-        if (case_errors <= 8) $display("ERROR %0t [%s] %s", $time, case_name, message);
+        if (case_errors <= 8) $display("MISS %0t [%s] %s", $time, case_name, message);
     endtask
 
     task automatic start_case(input string name);
@@ -114,7 +114,7 @@ module logic_bench;
             $display("PASS %s", case_name);
         end else begin
             failed_cases.push_back(case_name);
-            $display("FAIL %s (%0d errors)", case_name, case_errors);
+            $display("MISSED %s (%0d mismatches)", case_name, case_errors);
         end
         case_name = "";
     endtask
