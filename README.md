@@ -13,35 +13,48 @@ CLK, RST_N, EN, ROT_MODE, ORD_* --> [sar_logic: sar_ctrl, order_reg, unit_map] -
 
 ## Results
 
-Every figure below is from the CI run on commit 8cdcde3, of `signoff run signoff/sortdac.toml` (verdict SIGNOFF OPEN, with only the model and logic rows open) and `signoff run signoff/cdac_array.toml` (verdict SIGNOFF PASS). The leaf cells are simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only) in every bench. Mismatch is off unless samples are given. Nothing here is from the real-number model, which is not built yet.
+doc/datasheet.md is the user guide, with every row, its corner and source, the model's sweeps and the logic's figures. Every figure below is from the CI run on commit a709bd5 of `signoff run signoff/sortdac.toml`, in which all 24 rows and the power goal passed. The leaf cells are simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only) in every bench. Mismatch is off unless samples are given. "Model" marks the real-number model, whose parameters come from block simulations at the same corner.
 
-| Row | Limit | Figure | Bench and corner |
-|---|---|---|---|
-| comparator_noise | at most 400 uV | 228 uV (worst; 129 to 228 uV) | comparator_noise at tt, ss_cold, ss_hot, ff_cold, ff_hot (estimate from .noise) |
-| comparator_offset | sigma at most 6 mV | 2.76 mV | comparator_offset at tt, 30 seeded samples |
-| comparator_decision | at most 15 ns | 0.68 ns | comparator_decision at ss_cold |
-| dac_settling | at most 60 ns | 13.0 ns | dac_settling at ss_hot, in both configurations |
-| conversion_typical | at most 2 LSB | 0 LSB | conversion at tt |
-| conversion | at most 2 LSB | 1 LSB at ff_cold, 0 LSB at the other corners | conversion at tt, ss_cold, ss_hot, ff_cold, ff_hot |
-| power | at most 100 uW | 24.8 uW | power at tt |
-| sampling_error (project row) | at most 0.25 LSB | 0.065 LSB (worst; 0.049 to 0.065 LSB) | sampling_error (10 kHz) at every corner |
-| sampling_nyquist (project row) | at most 0.25 LSB | 0.067 LSB (worst; 0.047 to 0.067 LSB) | sampling_nyquist (93.3 kHz) at every corner |
-| tap_settling (project row) | at most 60 ns | 8.3 ns (worst; 4.6 to 8.3 ns) | tap_settling at every corner |
-| unit_measurement (project row) | at most 0.02 % | 1.8e-6 % | unit_measurement at tt, 2 seeded samples |
-| comparator_tail_headroom (project row) | at least 50 mV | 172 mV (least; 172 to 356 mV) | comparator_headroom at every corner, common mode 0.65, 0.75 and 0.85 V |
-| comparator_noise_common_mode (project row) | at most 400 uV | 229 uV (worst) | comparator_noise at every corner, common mode 0.65 and 0.85 V |
-| comparator_decision_common_mode (project row) | at most 15 ns | 0.68 ns (worst) | comparator_decision at every corner, common mode 0.65 and 0.85 V |
-| comparator_offset_extremes (project row) | sigma at most 6 mV | 2.93 mV (worst) | comparator_offset at ss_cold and ff_hot, 10 seeded samples each |
-| cdac_array DRC, LVS | zero errors, a match | zero errors, matched | signoff/cdac_array.toml (Magic and KLayout DRC) |
-| sndr, model_agreement, sorting rows, logic rows | | not built yet | see `signoff/pending` |
+| Row | Limit | Figure | Bench and corner | Source |
+|---|---|---|---|---|
+| comparator_noise | at most 400 uV | 228 uV (worst; 129 to 228 uV) | comparator_noise at every corner (estimate from .noise) | schematic |
+| comparator_offset | sigma at most 6 mV | 2.76 mV | comparator_offset at tt, 30 seeded samples | schematic |
+| comparator_decision | at most 15 ns | 0.68 ns | comparator_decision at ss_cold | schematic |
+| dac_settling | at most 60 ns | 13.0 ns | dac_settling at ss_hot, in both configurations | extracted array |
+| conversion_typical | at most 2 LSB | 0 LSB | conversion at tt | transistors |
+| conversion | at most 2 LSB | 1 LSB at ff_cold, 0 LSB at the other corners | conversion at every corner | transistors |
+| sndr | at least 58 dB | 59.08 dB (worst; 59.08 to 60.41 dB) | model_sndr at every corner, 4 seeded samples each | model |
+| power | at most 100 uW | 24.8 uW | power at tt | transistors |
+| model_agreement | at most 1 LSB | 0 LSB | model_agreement at tt | model and transistors |
+| sorting_sfdr_gain (stretch) | at least 6 dB | 13.7 dB | model_sorting at tt, 200 unit sets at 1 % | model |
+| sorting_sfdr_spread (stretch) | at most 0.5 | 0.195 | model_sorting at tt | model |
+| logic_bench | 0 failures | 0 | logic_bench (Icarus) | logic |
+| logic_reset | 0 unknown outputs | 0 | logic_reset (Icarus) | logic |
+| logic_route | 0 violations | 0 | logic_flow | routed logic |
+| logic_setup_slack | at least 0 ns | 86.2 ns | logic_flow, slow and fast, 5 % derate | routed logic |
+| logic_hold_slack | at least 0 ns | 0.158 ns | logic_flow, slow and fast, 5 % derate | routed logic |
+| power goal (power plus logic_power) | at most 100 uW | 44.1 uW | power and logic_flow at tt | transistors and routed logic |
+| sndr_typical (project row) | at least 58 dB | 59.93 dB (worst) | model_sndr at tt, 2 samples | model |
+| logic_power (project row) | at most 75 uW | 19.3 uW | logic_flow at tt | routed logic |
+| sampling_error (project row) | at most 0.25 LSB | 0.065 LSB (worst; 0.049 to 0.065 LSB) | sampling_error (10 kHz) at every corner | transistors |
+| sampling_nyquist (project row) | at most 0.25 LSB | 0.067 LSB (worst; 0.047 to 0.067 LSB) | sampling_nyquist (93.3 kHz) at every corner | transistors |
+| tap_settling (project row) | at most 60 ns | 8.3 ns (worst; 4.6 to 8.3 ns) | tap_settling at every corner | schematic |
+| unit_measurement (project row) | at most 0.02 % | 1.8e-6 % | unit_measurement at tt, 2 seeded samples | extracted array |
+| comparator_tail_headroom (project row) | at least 50 mV | 172 mV (least; 172 to 356 mV) | comparator_headroom at every corner, common mode 0.65, 0.75 and 0.85 V | schematic |
+| comparator_noise_common_mode (project row) | at most 400 uV | 229 uV (worst) | comparator_noise at every corner, common mode 0.65 and 0.85 V | schematic |
+| comparator_decision_common_mode (project row) | at most 15 ns | 0.68 ns (worst) | comparator_decision at every corner, common mode 0.65 and 0.85 V | schematic |
+| comparator_offset_extremes (project row) | sigma at most 6 mV | 2.93 mV (worst) | comparator_offset at ss_cold and ff_hot, 10 seeded samples each | schematic |
+| cdac_array DRC, LVS | zero errors, a match | zero errors, matched | signoff/cdac_array.toml (Magic and KLayout DRC) | drawn array |
 
-The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold. That order is the project's own unit set, not the measured values of the drawn array, whose units differ by their wiring (sigma 0.31 % with mismatch off), so the bench does not sort that spread out. The power figure covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice.
+In that run the planted logic fault was not counted as caught, because the logic bench printed its misses on lines that began with ERROR, which voids a run. The bench now words them as misses. The two circuit faults were caught: the preamp's tail length by comparator_tail_headroom and its load length by sndr_typical (55.96 dB).
+
+The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold. The LSB unit of the drawn array is about 1 % heavier than an MSB unit, which the model's linearity run shows as a DNL of about -0.4 LSB at every 16th code (doc/failures/array_lsb_top_coupling.md). The power row covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice, so its power comes from the routed block.
 
 The drawn array measures 33.5 um by 34.9 um (1168 um²) with 143.5 fF of extracted wiring capacitance. Its layout, the runs at the crossings of the corners, the comparator's noise estimate and the reference pins are described in doc/.
 
 ## Use
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, xschem, Magic, Python 3 with pytest and numpy, and the `signoff` sign-off tool. `make layout-png`, which redraws the picture of the array, also needs the klayout module of the Python in `PYTHON_EXE`. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, xschem, Magic, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest and numpy, and the `signoff` sign-off tool. `make layout-png`, which redraws the picture of the array, also needs the klayout module of the Python in `PYTHON_EXE`, and the plot targets below need matplotlib. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Convert the eight DC inputs at the typical corner and print their codes:
 
@@ -54,6 +67,14 @@ Take sar_logic through the OpenROAD flow on sky130_fd_sc_hd into `build/flow`, a
 ```
 make flow
 ```
+
+Run the model's longer records, which CI does not run, and redraw their plots in doc/plots (their tables go to doc/results):
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make sweep` | unit sigma 0.1 to 1 %, 200 unit sets each, sorted against fixed order, at tt | about 8 minutes |
+| `make linearity` | INL and DNL by code density at ff_hot, sorted against fixed order, 2 mismatch samples | about 1.5 minutes |
+| `make spectrum` | the model_sndr bench at ff_hot, 2 samples, and the spectrum of sample 2 | about 1 minute |
 
 Run the tests and the whole sign-off of both configurations, `signoff/sortdac.toml` for the converter and `signoff/cdac_array.toml` for the drawn array (this is what CI runs):
 
@@ -133,10 +154,11 @@ In SPICE the converter is `sortdac` in `design/sortdac.spice`, with `sortdac_ana
 | design/ | xschem leaf cells and the SPICE levels above them |
 | layout/ | Magic script of the drawn cdac_array |
 | rtl/ | sar_logic and its d_cosim wrapper |
+| model/ | real-number SystemVerilog model of the converter, one file a block |
 | flow/ | OpenROAD flow configuration, constraints, scripts and clock gate of sar_logic |
-| benches/ | ngspice benches and the conversion bench's host |
+| benches/ | ngspice benches, the conversion bench's host, the model benches and their harness |
 | offline/ | configurations and decks of the runs made outside CI (corner crossings, reference bond wires, StrongARM noise check) |
-| tools/ | unit measurement, order builder, top netlist writer, sampling deck writer, layout picture |
+| tools/ | unit measurement, order builder, block parameters, model runner, spectrum and linearity, top netlist writer, sampling deck writer, plots, layout picture |
 | signoff/ | sortdac.toml, cdac_array.toml, the locked limits, the pending list |
 | tests/ | pytest and logic tests; tests/cases/ holds the project's own inputs and tests/faults/ the planted faults |
-| doc/ | design review, design failure notes, array layout, corner crossings, comparator noise, reference pins, logic flow |
+| doc/ | datasheet, design review, design failure notes, array layout, corner crossings, comparator noise, reference pins, logic flow; results/ holds the tables of make sweep and make linearity |

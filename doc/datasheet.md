@@ -1,0 +1,269 @@
+# sortdac datasheet
+
+sortdac is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on SKY130 for a body-worn biosignal front end. Each side of its capacitor DAC holds 64 unary MSB units and one LSB unit, all cap_mim_m3_1 at the smallest size that the MIM rules allow (W = L = 1 um, 2.65 fF). The units are poorly matched at that size (sigma about 0.41 % from the kit), so the macro uses them in a measured, sorted, grouped and rotated order instead of drawing them larger. A 4-bit res_high_po string drives the LSB unit through a transmission-gate tap mux. A resistively loaded preamp ahead of a StrongARM latch decides each bit, bootstrapped switches sample the input on the bottom plates, and synchronous SystemVerilog logic runs the conversion and maps every trial code onto the sorted units.
+
+## Summary
+
+| Parameter | Value | Source |
+|---|---|---|
+| Resolution | 10 bits | |
+| Sample rate | 200 kS/s with a 3.2 MHz clock, 16 cycles a frame | |
+| Full scale | plus or minus 1.5 V differential, VREF = 1.5 V | |
+| Supply | 1.62 to 1.98 V, -20 to 85 C | |
+| SNDR, -1 dBFS at 99.9 kHz | 59.1 dB at the worst corner and sample (ff_hot), 59.9 to 60.1 dB at tt | model |
+| SFDR, -1 dBFS at 99.9 kHz | 82.2 dB at the worst corner and sample | model |
+| Power, supply and reference | 24.8 uW at tt | transistors, extracted array |
+| Logic power | 19.3 uW at tt | routed and extracted logic |
+| Capacitor array | 33.5 um by 34.9 um a side | drawn |
+| Logic | 296.5 um by 296.5 um, 4,943 cells | routed |
+
+Every figure in this datasheet names the run that made it. Unless stated otherwise it is from the CI run of `signoff run signoff/sortdac.toml` on commit a709bd5, in which every row of the specification passed and the power goal held. In that run the leaf cells were simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only). "Model" marks a figure of the real-number model, whose parameters come from block simulations of the same kind at the same corner.
+
+## Operation
+
+### Conversion
+
+You drive the input differentially around 0.75 V. The input is sampled on the bottom plates. While the converter tracks, the top plates TOPP and TOPN sit on VCM (tap 8 of the string) and the 64 MSB bottom plates of each side sit on the input bus behind the bootstrapped switch. The top switches open first, and that edge is the sampling instant. Because the sampled charge sits on the bottom plates, the top-plate parasitic scales the input and the DAC alike, and full scale is exactly plus or minus VREF.
+
+For a trial code c = 16 k + l, the P side puts k MSB units on VREFP and its LSB unit on tap l, and the N side puts 63 - k units on VREFP and its LSB unit on tap 16 - l. With Cu the unit and Ctot the whole top-plate capacitance, the comparator then sees
+
+    V(TOPP) - V(TOPN) = (Cu / Ctot) * [ (k - (63 - k)) * VREF + (V(tap l) - V(tap 16 - l)) - 64 * Vin ]
+
+so the trial's threshold is (c - 512) LSB, with LSB = 2 VREF / 1024 = 2.93 mV. DOUT is offset binary, and code c covers differential inputs from (c - 512) to (c - 511) LSB. Code 512 is the first code above 0 V.
+
+### Frame timing
+
+A frame takes 16 cycles of the 3.2 MHz CLK, which gives 200 kS/s.
+
+| Cycles | Phase | Action |
+|---|---|---|
+| 15, 0 to 3 | track | SAMPLE and TOP high, bottom plates on the input buses, top plates on VCM, both taps at 8 |
+| 4, rising edge | sample | TOP falls, the sampling instant |
+| 4, falling edge | hold | SAMPLE falls, the bootstrapped switches open, the first trial (c = 512) is applied |
+| 5 to 14 | bits 9 to 0 | CMPCLK high evaluates, CMP is taken at the falling edge and the next trial is applied |
+| 15, rising edge | output | DOUT updates and DVALID is high for one cycle |
+
+Each bit has half a cycle (156 ns) to settle and half a cycle to decide. The frame starts on the first rising edge after EN rises, with a full track phase. When EN falls inside a frame, the frame stops, the switches open and the preamp bias turns off. Reset (RST_N low) does the same and also returns the order register to the fixed order.
+
+### Order register
+
+The 64 MSB positions form slots. Slot u holds unit u of the P array and unit u of the N array, and the N unit always goes to the opposite reference of the P unit, so the differential error of a slot is the error of the sum of its two units. You rank the 64 slot sums and place them in the sequence C1, C64, C3, C62, ... C31, C34, C32, C33, C30, C35, ... C2, C63, where C1 is the smallest sum. Slot u's place in that sequence is its position, and you write it into the order register at power-up.
+
+Position p belongs to group p div 16 at offset p mod 16. With rotation state r, the group's role is (group + r) mod 4. Roles 0 and 1 carry bit 5 of k, role 2 carries bit 4, and role 3 carries bits 3 to 0 (offsets 0 to 7, 8 to 11, 12 and 13, and 14), with offset 15 as the spare. The spare samples the input and then stays on VREFN on both sides.
+
+The macro has no measurement mode of its own, so the unit values come from your own measurement. In simulation, `tools/measure_units.py` measures all 128 units by charge sharing on the netlist of a sample and `tools/order_builder.py` builds the positions from them. The builder refuses ties, a count other than 64, and any value that is not finite and positive.
+
+Write the order as follows:
+
+1. Hold EN low and release RST_N. The register now holds the fixed unsorted order (position u for slot u) and ORD_OK is high.
+2. For each slot u, set ORD_ADDR = u and ORD_WDATA to its position, with ORD_WE high across one rising CLK edge. Writes are ignored while EN is high.
+3. Wait 64 cycles after the last write. The logic scans the 64 entries, and ORD_OK rises on the 64th rising edge if they form a permutation.
+4. Read the entries back on ORD_RDATA by setting ORD_ADDR (ORD_RDATA follows ORD_ADDR without a clock).
+5. Set ROT_MODE and raise EN.
+
+If the entries do not form a permutation (a partial write or a duplicate position), every frame uses the fixed order and ORD_OK stays low, so a bad order never corrupts codes silently.
+
+### Rotation
+
+ROT_MODE selects how the rotation state moves from one frame to the next.
+
+| ROT_MODE | Rotation state from frame to frame |
+|---|---|
+| 0 | held at 0 |
+| 1 | 0, 1, 2, 3, 0, ... |
+| 2 | steps of 1, 2 or 3 drawn from an LFSR |
+| 3 | 0, 1, 2, 3, 2, 1, ... |
+
+Use ROT_MODE 2. The model_sorting bench measured every mode at the typical corner over 200 seeded unit sets at 1 % unit sigma, each converted once in the fixed unsorted order (reset order, ROT_MODE 0) and once in sorted order in each ROT_MODE. The pseudo-random step gave the highest mean SFDR and by far the smallest spread, because a fixed cycle turns the residual group errors into tones at fs/4 and fs/2. The figures below are from the model, in the CI run on commit a709bd5 (bench model_sorting, about 2 CPU-minutes with its block simulations).
+
+| Sorted order in | Mean SFDR above the fixed order | SFDR sigma over that of the fixed order |
+|---|---|---|
+| ROT_MODE 0 | 10.8 dB | 0.48 |
+| ROT_MODE 1 | 9.7 dB | 0.67 |
+| ROT_MODE 2 | 13.7 dB | 0.20 |
+| ROT_MODE 3 | 11.4 dB | 0.59 |
+
+Every bench that converts with a written order uses ROT_MODE 2.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VINP, VINN | in | differential input, 0 to 1.5 V a side around a 0.75 V common mode, full scale plus or minus 1.5 V |
+| VREFP, VREFN | in | 1.5 V reference and its return |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | in | 3.2 MHz conversion clock |
+| RST_N | in | asynchronous reset, active low |
+| EN | in | high converts; low stops the frame, holds the switches open and turns the preamp bias off |
+| ROT_MODE[1:0] | in | rotation mode |
+| ORD_WE, ORD_ADDR[5:0], ORD_WDATA[5:0] | in | order register write, taken on a rising CLK edge, ignored while EN is high |
+| ORD_RDATA[5:0] | out | order register entry at ORD_ADDR |
+| ORD_OK | out | high when the register holds a permutation and frames use it |
+| DOUT[9:0] | out | offset-binary code, updated at the rising edge of cycle 15 |
+| DVALID | out | high for one cycle with each new code |
+
+The comparator's SR latch has no reset, so CMP is unknown from power-up until its first decision. The logic takes CMP only at the falling edges of the bit cycles, after a decision.
+
+## Reference and input
+
+Drive VREFP from a 1.5 V source with at least 100 pF to ground at the package pin, and ground VREFN at the same point. On chip, ref_decap places 25 pF across the two pins behind about 12 Ohm, so the macro tolerates a bond wire of up to 2 nH and 0.5 Ohm on each reference pin. The string draws 3.75 uA from the reference, and a 32-unit step draws about 130 fC.
+
+Drive each input through at most 1 kOhm, which is the source impedance of every bench. The bootstrapped switches track rail to rail over the 0 to 1.5 V input range. The top-plate common mode stays within 0.65 to 0.85 V, over which the comparator's rows hold.
+
+There is no trim, so the offset of the comparator is not trimmed out. It shows as an offset of the code, not as a loss of linearity.
+
+## Changes from the published design
+
+The technique comes from High Linearity SAR ADC for Smart Sensor Applications (Section III and Fig. 6), which describes a 14-bit capacitor-resistor SAR with a 6-bit capacitive DAC and an 8-bit resistive sub-DAC. sortdac keeps the 6-bit unary capacitive part, the ranking of the units, the optimised sequence and the four rotating groups. It changes three things, all because a body-worn front end pays for every picofarad in drive current:
+
+| Published | sortdac | Reason |
+|---|---|---|
+| 14 bits | 10 bits | a biosignal channel needs about 58 dB, and each further bit costs four times the sampling capacitance for kT/C |
+| 8-bit resistive sub-DAC | 4-bit sub-DAC | 4 bits fill the 10-bit code with 16 taps and a 400 kOhm string that draws 3.75 uA |
+| units sized for matching | minimum-size units (W = L = 1 um) | a body-worn front end pays for every picofarad in drive current, and sorting and rotation absorb the worse matching |
+
+The groups rotate from frame to frame as in Fig. 6. The macro also offers the pseudo-random step (ROT_MODE 2), which the published design does not describe.
+
+## Performance
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with high resistor and capacitor values at ss and low values at ff. Mismatch is off unless samples are given. The figures are from the CI run on commit a709bd5.
+
+| Row | Limit | Figure | Corners or samples | Source |
+|---|---|---|---|---|
+| comparator_noise | at most 400 uV | 228 uV worst (129 to 228 uV) | all five, .noise estimate | schematic |
+| comparator_offset | sigma at most 6 mV | 2.76 mV | tt, 30 samples | schematic |
+| comparator_decision | at most 15 ns | 0.68 ns | ss_cold, 1 mV overdrive | schematic |
+| dac_settling | at most 60 ns | 13.0 ns | ss_hot | extracted array |
+| conversion_typical | at most 2 LSB | 0 LSB | tt | transistors, extracted array |
+| conversion | at most 2 LSB | 1 LSB at ff_cold, 0 LSB elsewhere | all five | transistors, extracted array |
+| sndr | at least 58 dB | 59.08 dB worst (59.08 to 60.41 dB) | all five, 4 samples each | model |
+| power | at most 100 uW | 24.8 uW | tt | transistors, extracted array |
+| model_agreement | at most 1 LSB | 0 LSB | tt | model against transistors |
+| sorting_sfdr_gain (stretch) | at least 6 dB | 13.7 dB | tt, 200 unit sets at 1 % | model |
+| sorting_sfdr_spread (stretch) | at most 0.5 | 0.195 | tt, 200 unit sets at 1 % | model |
+| logic_bench | 0 failures | 0 | | logic around the ideal model, Icarus |
+| logic_reset | 0 unknown outputs | 0 | | logic, Icarus |
+| logic_route | 0 violations | 0 | | routed logic |
+| logic_setup_slack | at least 0 ns | 86.2 ns | slow and fast, 5 % derate | routed and extracted logic |
+| logic_hold_slack | at least 0 ns | 0.158 ns | slow and fast, 5 % derate | routed and extracted logic |
+| power goal: power plus logic_power | at most 100 uW | 44.1 uW | tt | transistors and routed logic |
+
+The project adds rows of its own, all met in the same run.
+
+| Row | Limit | Figure | Corners or samples | Source |
+|---|---|---|---|---|
+| sndr_typical | at least 58 dB | 59.93 dB worst | tt, 2 samples | model |
+| logic_power | at most 75 uW | 19.3 uW | tt | routed and extracted logic |
+| sampling_error, 10 kHz | at most 0.25 LSB | 0.065 LSB worst | all five | transistors, extracted array |
+| sampling_nyquist, 93.3 kHz | at most 0.25 LSB | 0.067 LSB worst | all five | transistors, extracted array |
+| tap_settling | at most 60 ns | 8.3 ns worst | all five | schematic |
+| unit_measurement | at most 0.02 % | 1.8e-6 % | tt, 2 samples | extracted array |
+| comparator_tail_headroom | at least 50 mV | 172 mV least | all five, common mode 0.65, 0.75 and 0.85 V | schematic |
+| comparator_noise_common_mode | at most 400 uV | 229 uV worst | all five, common mode 0.65 and 0.85 V | schematic |
+| comparator_decision_common_mode | at most 15 ns | 0.68 ns worst | all five, common mode 0.65 and 0.85 V | schematic |
+| comparator_offset_extremes | sigma at most 6 mV | 2.93 mV worst | ss_cold and ff_hot, 10 samples each | schematic |
+
+The drawn array passes Magic and KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/cdac_array.toml`).
+
+The conversion rows write a sorted order built from the project's own unit set, read all 64 entries back, check the unit switches of the first trial, and convert the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 in ROT_MODE 2. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold, which comes from the LSB unit's excess described under Linearity. The power figure covers the transistors only, because the logic runs through d_cosim and draws nothing in ngspice. The logic's power comes from the routed block instead, and the goal adds the two.
+
+The supply edges of the bootstrapped switches and unit drivers take some devices 0.1 to 0.2 V above VDD for 50 to 300 ps, and the boot capacitor's bottom plate dips to -0.3 V at the start of tracking. The static states are within rating. This stays open in the project's list.
+
+## Real-number model
+
+The real-number model (model/, one file a block) is written in SystemVerilog and instantiates the real sar_logic from rtl/, so the order register, the unit map and every ROT_MODE are the ones that the transistors use. It reads like the conversion equation above.
+
+| Block | File | What it does |
+|---|---|---|
+| Sampling path | model/sampler_model.sv | takes VINP and VINN when TOP falls, adds the measured sampling error as a Gaussian of its rms, and draws kT/C of each top plate's capacitance |
+| Capacitor DAC side | model/cdac_model.sv | top-plate voltage from the sampled charge and the switch states, with each unit's ratio C_unit / C_top and the measured taps, settling towards each new trial with the measured time constant |
+| Comparator | model/comparator_model.sv | decides on the rising CMPCLK from the settled top plates, with the sample's offset and a Gaussian noise of the .noise estimate |
+| Top | model/sortdac_model.sv | sar_logic and the blocks above |
+
+Every random draw comes from a seeded xorshift generator (model/model_support.sv), so a run repeats exactly. The model compiles with Verilator (`make model`) for the benches and with Icarus for the logic bench. Without a parameter file it is ideal and returns the exact code of every code centre, which `tests/test_model_run.py` checks in all four ROT_MODEs.
+
+The model benches take the parameters from block simulations that they make themselves, at the corner and mismatch sample of the run (`tools/block_params.py`).
+
+| Parameter | Block simulation |
+|---|---|
+| 128 unit ratios and each top plate's capacitance | charge sharing on the array, `tools/measure_units.py` |
+| LSB unit ratio | charge sharing on the LSB unit alone |
+| 17 tap voltages | operating point of rstring and ref_decap with VREFP fed through 50 Ohm |
+| comparator noise | the comparator_noise deck (.noise estimate) |
+| comparator offset | the comparator_offset deck |
+| settling time constant | the half-scale step of the unit drivers into the extracted array, from the slope of ln(error) between 2 and 0.5 LSB |
+| sampling error | 4 frames of the whole sampling path at the run's input frequency, rms after the linear lag is removed |
+
+Note that each ngspice deck draws its own mismatch for a given seed, so the units, the offset and the sampling error of one sample come from separate draws of the kit's statistics, not from one set of devices. The sampling error enters as a Gaussian of the same power as the measured error, which counts fully in SNDR but spreads over the spectrum instead of falling into harmonics.
+
+The sorted order of each run is built from its own measured units by `tools/order_builder.py`.
+
+The model_sndr bench converts a -1 dBFS sine of 4091 cycles in 8192 points (99.88 kHz, just below fs/2, where the sampling path is worst) in sorted order with ROT_MODE 2, with the block parameters and the kit's unit mismatch of each sample. It prints SNDR, SFDR and ENOB from `tools/spectrum.py`. A run takes about 65 CPU-seconds, of which the block simulations take about 60.
+
+| Corner | SNDR, 4 samples | SFDR, 4 samples |
+|---|---|---|
+| tt | 59.88 to 60.09 dB | 84.1 to 85.8 dB |
+| ss_cold | 60.16 to 60.41 dB | 84.2 to 85.5 dB |
+| ss_hot | 60.00 to 60.19 dB | 83.9 to 86.5 dB |
+| ff_cold | 59.57 to 59.94 dB | 83.3 to 84.6 dB |
+| ff_hot | 59.08 to 59.69 dB | 82.2 to 84.7 dB |
+
+ff_hot is the worst corner, because its low capacitor values raise kT/C and scale the comparator's noise up at the input, and its comparator noise is the highest (228 uV).
+
+![Model output spectrum at ff_hot](plots/spectrum.png)
+
+The spectrum is that of sample 2 at ff_hot, the worst run of the table, redrawn by `make spectrum`.
+
+The model_agreement bench runs the transistor conversion deck at tt and the model on the same eight DC inputs, with the same order and rotation and the block parameters of the same netlists. The DC inputs take the sampling error measured at 10 kHz, because the sampling path's deck needs a moving input to tell lag from error. The two agreed on every code (code_diff_lsb = 0). The run takes about 6.4 CPU-minutes, almost all of it the transistor conversion.
+
+## Sorting against unit sigma
+
+`make sweep` converts a -1 dBFS sine of 101 cycles in 2048 points (9.86 kHz) on the model with the typical corner's block parameters, for 200 seeded unit sets at each unit sigma, in the fixed unsorted order and in sorted order with each ROT_MODE. It writes doc/results/sweep.csv and doc/plots/sweep.png. The figures below are from the model, run by `make sweep` on commit 28d1753, with ROT_MODE 2 for the sorted order. The last column counts the unit sets whose SNDR falls below the specification's 58 dB.
+
+| Unit sigma | Order | SNDR mean (dB) | SNDR sigma (dB) | SFDR mean (dB) | SFDR sigma (dB) | Sets below 58 dB |
+|---|---|---|---|---|---|---|
+| 0.1 % | fixed | 60.22 | 0.07 | 80.3 | 1.10 | 0 |
+| 0.1 % | sorted | 60.26 | 0.06 | 80.7 | 0.76 | 0 |
+| 0.2 % | fixed | 60.10 | 0.13 | 78.3 | 2.26 | 0 |
+| 0.2 % | sorted | 60.24 | 0.06 | 80.7 | 0.72 | 0 |
+| 0.3 % | fixed | 59.92 | 0.25 | 76.2 | 3.13 | 0 |
+| 0.3 % | sorted | 60.21 | 0.07 | 80.7 | 0.69 | 0 |
+| 0.4 % | fixed | 59.67 | 0.41 | 74.3 | 3.53 | 1 |
+| 0.4 % | sorted | 60.17 | 0.09 | 80.8 | 0.73 | 0 |
+| 0.7 % | fixed | 58.71 | 0.92 | 69.9 | 3.98 | 45 |
+| 0.7 % | sorted | 59.98 | 0.20 | 80.8 | 0.75 | 0 |
+| 1 % | fixed | 57.62 | 1.38 | 66.9 | 4.14 | 110 |
+| 1 % | sorted | 59.71 | 0.37 | 80.6 | 0.81 | 0 |
+
+![SNDR and SFDR against unit sigma](plots/sweep.png)
+
+The published design reports 500 Monte Carlo runs of its 14-bit converter (High Linearity SAR ADC for Smart Sensor Applications, Table II). There the mean SFDR rises from 72.9 to 91.1 dB at 0.4 % unit sigma and from 85 to 102.9 dB at 0.1 %, about 18 dB at every sigma, and the mean SNDR rises from 67.7 to 78.1 dB at 0.4 %. In sortdac the sorted order holds the mean SFDR near 80.7 dB at every sigma up to 1 %, which is the floor that 10-bit quantisation sets in a 2048-point record. The gain over the fixed order therefore grows with the sigma, from 0.4 dB at 0.1 % to 6.5 dB at 0.4 % and 13.7 dB at 1 %, rather than staying at 18 dB. The SNDR is set by quantisation and noise, so sorting gains 0.5 dB at 0.4 % and 2.1 dB at 1 %. At the kit's 0.41 % the fixed order would already meet 58 dB on average, but at 1 % more than half of the fixed-order sets (110 of 200) fall below it, against none in sorted order.
+
+## Linearity
+
+`make linearity` converts 2^19 samples of a sine that overdrives full scale by 0.2 dB on the model at ff_hot, the corner with the lowest SNDR, with the block parameters of two mismatch samples, once in sorted order (ROT_MODE 2) and once in the fixed order. It takes INL and DNL from the code density and writes doc/results/linearity.csv (sample 1) and doc/plots/linearity.png. The figures below are from the model, run by `make linearity` on commit 28d1753.
+
+| Order | Worst INL, samples 1 and 2 | Worst DNL, samples 1 and 2 |
+|---|---|---|
+| sorted, ROT_MODE 2 | -0.33 and +0.38 LSB | -0.50 and -0.45 LSB |
+| fixed | -0.73 and -0.49 LSB | -0.87 and -0.70 LSB |
+
+![INL and DNL, sorted against fixed order](plots/linearity.png)
+
+In the fixed order the MSB mismatch shows as a step of about 0.8 LSB at mid-scale and as the large DNL there. Sorting and rotation remove it. Both orders keep a sawtooth with a period of 16 codes and a DNL of about -0.4 LSB at each step of k. It comes from the LSB unit, which is about 1 % heavier than an MSB unit in the drawn array, because its extra top-plate wiring adds to it (the block simulation measured 3.74 fF against 3.70 fF at ss_cold). The 16 taps then span slightly more than one MSB unit. The same excess made the transistor conversion return 855 for the 854 input at ff_cold.
+
+## Logic implementation
+
+sar_logic (sar_ctrl, order_reg, unit_map and four clock gates) goes through the stock OpenROAD flow on sky130_fd_sc_hd by one script, `flow/run_flow.sh` (`make flow`). The flow repairs the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners together, and the script then times the routed block at each corner on its own with a 5 % derate and extracted parasitics, and takes its power at tt_025C_1v80 with the switching activity of the logic bench's power workload. The clock gates are the library's dlclkp_1, and all 384 order register bits are clocked through the write clock gate, so the register draws nothing between writes. Each analog pin carries the gate capacitance that it drives (SAMPLE 468 fF, an UP line 6.9 fF). doc/logic_flow.md gives the settings and constraints.
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 (no DRC violation, no antenna net) |
+| setup_slack_ns, worst of slow and fast | 86.2 ns (slow corner) |
+| hold_slack_ns, worst of slow and fast | 0.158 ns (fast corner) |
+| logic_power_uw at tt | 19.3 uW |
+| size | 296.5 um square, 4,943 cells with 505 registers, 4 clock gates and 1,144 tap cells |
+
+These are from the routed layout with extracted parasitics, in the CI run on commit a709bd5. The flow takes about 6 minutes of wall time and 10.3 CPU-minutes on two cores.
+
+Note that the UP lines reach their pins up to 7.1 ns after the falling edge at the slow corner, so the constraint is the DAC's 60 ns settling limit rather than the 5 ns that the timing plan gives the logic. At the fast corner SAMPLE falls about 30 ps before the earliest UP line rises, and the unit driver's own break-before-make margin (about 100 ps) has not been simulated with SAMPLE's wiring across the 128 drivers.
