@@ -13,7 +13,7 @@ CLK, RST_N, EN, ROT_MODE, ORD_* --> [sar_logic: sar_ctrl, order_reg, unit_map] -
 
 ## Results
 
-doc/datasheet.md is the user guide, with every row, its corner and source, the model's sweeps and the logic's figures. Every figure below is from the CI run on commit a709bd5 of `signoff run signoff/sortdac.toml`, in which all 24 rows and the power goal passed. The leaf cells are simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only) in every bench. Mismatch is off unless samples are given. "Model" marks the real-number model, whose parameters come from block simulations at the same corner.
+doc/datasheet.md is the user guide, with every row, its corner and source, the model's sweeps and the logic's figures. Every figure below is from the CI run on commit 23963a9 of `signoff run signoff/sortdac.toml`, in which all 24 rows and the power goal passed. The leaf cells are simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only) in every bench. Mismatch is off unless samples are given. "Model" marks the real-number model, whose parameters come from block simulations at the same corner.
 
 | Row | Limit | Figure | Bench and corner | Source |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ doc/datasheet.md is the user guide, with every row, its corner and source, the m
 | comparator_offset_extremes (project row) | sigma at most 6 mV | 2.93 mV (worst) | comparator_offset at ss_cold and ff_hot, 10 seeded samples each | schematic |
 | cdac_array DRC, LVS | zero errors, a match | zero errors, matched | signoff/cdac_array.toml (Magic and KLayout DRC) | drawn array |
 
-In that run the planted logic fault was not counted as caught, because the logic bench printed its misses on lines that began with ERROR, which voids a run. The bench now words them as misses. The two circuit faults were caught: the preamp's tail length by comparator_tail_headroom and its load length by sndr_typical (55.96 dB).
+The run ended SIGNOFF PASS for both configurations, `signoff/sortdac.toml` and `signoff/cdac_array.toml`. All four planted faults were caught: the preamp's tail length by comparator_tail_headroom, its load length by sndr_typical (55.96 dB), the rotation sign in unit_map by logic_bench (8 failures) and the plate spacing of the array by Magic's DRC. An earlier run on a709bd5 gave the same figures, but did not count the logic fault as caught, because the logic bench printed its misses on lines that began with ERROR, which voids a run. The bench now words them as misses.
 
 The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold. The LSB unit of the drawn array is about 1 % heavier than an MSB unit, which the model's linearity run shows as a DNL of about -0.4 LSB at every 16th code (doc/failures/array_lsb_top_coupling.md). The power row covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice, so its power comes from the routed block.
 

@@ -17,7 +17,7 @@ sortdac is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on SKY130 fo
 | Capacitor array | 33.5 um by 34.9 um a side | drawn |
 | Logic | 296.5 um by 296.5 um, 4,943 cells | routed |
 
-Every figure in this datasheet names the run that made it. Unless stated otherwise it is from the CI run of `signoff run signoff/sortdac.toml` on commit a709bd5, in which every row of the specification passed and the power goal held. In that run the leaf cells were simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only). "Model" marks a figure of the real-number model, whose parameters come from block simulations of the same kind at the same corner.
+Every figure in this datasheet names the run that made it. Unless stated otherwise it is from the CI run of `signoff run signoff/sortdac.toml` on commit 23963a9, which ended SIGNOFF PASS with every row of the specification met, the power goal held and every planted fault caught. In that run the leaf cells were simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only). "Model" marks a figure of the real-number model, whose parameters come from block simulations of the same kind at the same corner.
 
 ## Operation
 
@@ -74,7 +74,7 @@ ROT_MODE selects how the rotation state moves from one frame to the next.
 | 2 | steps of 1, 2 or 3 drawn from an LFSR |
 | 3 | 0, 1, 2, 3, 2, 1, ... |
 
-Use ROT_MODE 2. The model_sorting bench measured every mode at the typical corner over 200 seeded unit sets at 1 % unit sigma, each converted once in the fixed unsorted order (reset order, ROT_MODE 0) and once in sorted order in each ROT_MODE. The pseudo-random step gave the highest mean SFDR and by far the smallest spread, because a fixed cycle turns the residual group errors into tones at fs/4 and fs/2. The figures below are from the model, in the CI run on commit a709bd5 (bench model_sorting, about 2 CPU-minutes with its block simulations).
+Use ROT_MODE 2. The model_sorting bench measured every mode at the typical corner over 200 seeded unit sets at 1 % unit sigma, each converted once in the fixed unsorted order (reset order, ROT_MODE 0) and once in sorted order in each ROT_MODE. The pseudo-random step gave the highest mean SFDR and by far the smallest spread, because a fixed cycle turns the residual group errors into tones at fs/4 and fs/2. The figures below are from the model, in the CI run on commit 23963a9 (bench model_sorting, about 2 CPU-minutes with its block simulations).
 
 | Sorted order in | Mean SFDR above the fixed order | SFDR sigma over that of the fixed order |
 |---|---|---|
@@ -126,7 +126,7 @@ The groups rotate from frame to frame as in Fig. 6. The macro also offers the ps
 
 ## Performance
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with high resistor and capacitor values at ss and low values at ff. Mismatch is off unless samples are given. The figures are from the CI run on commit a709bd5.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with high resistor and capacitor values at ss and low values at ff. Mismatch is off unless samples are given. The figures are from the CI run on commit 23963a9.
 
 | Row | Limit | Figure | Corners or samples | Source |
 |---|---|---|---|---|
@@ -264,6 +264,6 @@ sar_logic (sar_ctrl, order_reg, unit_map and four clock gates) goes through the 
 | logic_power_uw at tt | 19.3 uW |
 | size | 296.5 um square, 4,943 cells with 505 registers, 4 clock gates and 1,144 tap cells |
 
-These are from the routed layout with extracted parasitics, in the CI run on commit a709bd5. The flow takes about 6 minutes of wall time and 10.3 CPU-minutes on two cores.
+These are from the routed layout with extracted parasitics, in the CI run on commit 23963a9. The flow takes about 6 minutes of wall time and 10.3 CPU-minutes on two cores.
 
 Note that the UP lines reach their pins up to 7.1 ns after the falling edge at the slow corner, so the constraint is the DAC's 60 ns settling limit rather than the 5 ns that the timing plan gives the logic. At the fast corner SAMPLE falls about 30 ps before the earliest UP line rises, and the unit driver's own break-before-make margin (about 100 ps) has not been simulated with SAMPLE's wiring across the 128 drivers.

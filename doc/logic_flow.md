@@ -47,7 +47,7 @@ The loads are the gate capacitance of the devices on each net, worked out in the
 
 The timing sessions read the routed block with one corner's Liberty at a time and extract it with the kit's OpenRCX rules (max RC at the slow corner, min RC at the fast one). The power session uses tt_025C_1v80 with nominal RC. It annotates the ports through read_vcd and every other net that kept one of its RTL names through the activity that `flow/vcd_activity.py` reads from the same VCD, because the netlist is flat and read_vcd finds ports only. The remaining nets take propagated activity.
 
-These figures are from the routed and extracted layout, in the run `signoff sim signoff/sortdac.toml logic_flow --corner tt` on the sources that CI ran next (see the datasheet):
+These figures are from the routed and extracted layout, in the CI run on commit 23963a9 (bench logic_flow):
 
 | Figure | Value | Row |
 |---|---|---|
