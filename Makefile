@@ -32,18 +32,22 @@ build/netlist/%.spice: design/%.sch
 clean:
 	rm -rf build
 
-# capacitor array layout and its picture
+# drawn leaf cells and the picture of the array
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/cdac_array.gds
+# Each drawn leaf has its own Magic script, layout/CELL.tcl, which prints its
+# progress on lines that begin with its name.
+LAYOUT_CELLS := cdac_array
 
-build/layout/cdac_array.gds: layout/cdac_array.tcl
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/cdac_array.log 2>&1 \
-		|| { cat build/layout/cdac_array.log; exit 1; }
-	@grep '^cdac_array:' build/layout/cdac_array.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+		|| { cat build/layout/$*.log; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 	@test -s $@
 
 layout-png: build/layout/cdac_array.gds

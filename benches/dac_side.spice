@@ -6,6 +6,11 @@
 + UP31 UP30 UP29 UP28 UP27 UP26 UP25 UP24 UP23 UP22 UP21 UP20 UP19 UP18 UP17 UP16
 + UP15 UP14 UP13 UP12 UP11 UP10 UP9 UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0
 + TOP BL VDD VSS
+
+* wire estimates, BUS and BOOT along the 64 drivers
+cwbus BUS VSS 30f
+cwboot BOOT VSS 30f
+
 xdrv0 BUS BOOT VREFP VREFN SAMPLE UP0 bot0 VDD VSS unit_driver
 xdrv1 BUS BOOT VREFP VREFN SAMPLE UP1 bot1 VDD VSS unit_driver
 xdrv2 BUS BOOT VREFP VREFN SAMPLE UP2 bot2 VDD VSS unit_driver

@@ -1,6 +1,21 @@
 Sampling error with an input near fs/2
 * Written by tools/sampling_deck.py
 
+* Take every leaf from its schematic
+* signoff replaces a cell that its configuration lists, so a line here counts only where the
+* configuration leaves that cell out.
+.include build/netlist/bootstrap_switch.spice
+.include build/netlist/top_switch.spice
+.include build/netlist/unit_driver.spice
+.include build/netlist/cdac_array.spice
+.include build/netlist/rstring.spice
+.include build/netlist/tap_mux.spice
+.include build/netlist/preamp.spice
+.include build/netlist/comparator_bias.spice
+.include build/netlist/strongarm.spice
+.include build/netlist/sr_latch.spice
+.include build/netlist/ref_decap.spice
+
 * Feed the supply and the reference
 vsupply supply 0 {vdd}
 rsupply supply VDD 1

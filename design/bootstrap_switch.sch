@@ -116,11 +116,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CBOOT W=27 L=27 MF=1 model=ca
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l69 lab=cap_top}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l70 lab=cap_bottom}
 T {1.47 pF against about 0.1 pF on BOOT (MSW, 64 unit switches, wire), so BOOT - VIN stays above 0.92 VDD} 1230 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 300 0 0 {name=CWBOOT m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l71 lab=BOOT}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l72 lab=VSS}
-T {wire estimate, BOOT along 64 drivers} 1230 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 500 0 0 {name=CWBUS m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=l73 lab=BUS}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=l74 lab=VSS}
-T {wire estimate, BUS along 64 drivers} 1230 490 0 0 0.2 0.2 {}

@@ -60,15 +60,3 @@ C {devices/lab_pin.sym} 20 530 0 0 {name=l28 lab=OUTP}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l29 lab=OUTN}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l30 lab=VSS}
 T {W=1 L=2: matched to M4} 40 540 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 500 0 0 {name=C1 value=2f}
-C {devices/lab_pin.sym} 700 470 0 0 {name=l31 lab=OUTP}
-C {devices/lab_pin.sym} 700 530 0 0 {name=l32 lab=VSS}
-T {wire estimate} 720 540 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 500 0 0 {name=C2 value=2f}
-C {devices/lab_pin.sym} 1400 470 0 0 {name=l33 lab=OUTN}
-C {devices/lab_pin.sym} 1400 530 0 0 {name=l34 lab=VSS}
-T {wire estimate} 1420 540 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 500 0 0 {name=C3 value=1f}
-C {devices/lab_pin.sym} 2100 470 0 0 {name=l35 lab=TAIL}
-C {devices/lab_pin.sym} 2100 530 0 0 {name=l36 lab=VSS}
-T {wire estimate} 2120 540 0 0 0 0.2 0.2 {}

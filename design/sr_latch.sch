@@ -118,11 +118,3 @@ C {devices/lab_pin.sym} 720 1030 0 0 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 680 1000 0 0 {name=l71 lab=QB}
 C {devices/lab_pin.sym} 720 1000 0 0 {name=l72 lab=VSS}
 T {W=0.84 L=0.15: output buffer} 740 1040 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 1000 0 0 {name=C1 value=0.5f}
-C {devices/lab_pin.sym} 1400 970 0 0 {name=l73 lab=Q}
-C {devices/lab_pin.sym} 1400 1030 0 0 {name=l74 lab=VSS}
-T {wire estimate} 1420 1040 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1000 0 0 {name=C2 value=0.5f}
-C {devices/lab_pin.sym} 2100 970 0 0 {name=l75 lab=QB}
-C {devices/lab_pin.sym} 2100 1030 0 0 {name=l76 lab=VSS}
-T {wire estimate} 2120 1040 0 0 0 0.2 0.2 {}

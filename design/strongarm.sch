@@ -102,11 +102,3 @@ C {devices/lab_pin.sym} 1420 780 0 0 {name=l58 lab=XP}
 C {devices/lab_pin.sym} 1380 750 0 0 {name=l59 lab=CLKI}
 C {devices/lab_pin.sym} 1420 750 0 0 {name=l60 lab=VDD}
 T {W=0.5 L=0.15: reset to VDD while CLK is low} 1440 790 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 750 0 0 {name=C1 value=1f}
-C {devices/lab_pin.sym} 2100 720 0 0 {name=l61 lab=OUTP}
-C {devices/lab_pin.sym} 2100 780 0 0 {name=l62 lab=VSS}
-T {wire estimate} 2120 790 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1000 0 0 {name=C2 value=1f}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l63 lab=OUTN}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l64 lab=VSS}
-T {wire estimate} 20 1040 0 0 0 0.2 0.2 {}

@@ -57,6 +57,11 @@ INPUTS = {
 }
 
 
+# leaf cells, in the order of the converter's blocks
+LEAVES = ("bootstrap_switch", "top_switch", "unit_driver", "cdac_array", "rstring", "tap_mux",
+          "preamp", "comparator_bias", "strongarm", "sr_latch", "ref_decap")
+
+
 def instant_ns(frame):
     return frame * FRAME_NS + OPEN_NS + EDGE_NS / 2
 
@@ -195,6 +200,11 @@ def deck(source):
     lines = [
         source.title,
         "* Written by tools/sampling_deck.py",
+        "",
+        "* Take every leaf from its schematic",
+        "* signoff replaces a cell that its configuration lists, so a line here counts only where the",
+        "* configuration leaves that cell out.",
+        *[f".include build/netlist/{cell}.spice" for cell in LEAVES],
         "",
         "* Feed the supply and the reference",
         "vsupply supply 0 {vdd}",

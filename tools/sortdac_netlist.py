@@ -22,6 +22,10 @@ def analog_core():
               "xbootp VINP BUSP SAMPLE BOOTP AVDD VSS bootstrap_switch",
               "xbootn VINN BUSN SAMPLE BOOTN AVDD VSS bootstrap_switch", ""]
 
+    lines += ["* wire estimates, BUS and BOOT along 64 drivers a side",
+              "cwbusp BUSP VSS 30f", "cwbootp BOOTP VSS 30f",
+              "cwbusn BUSN VSS 30f", "cwbootn BOOTN VSS 30f", ""]
+
     lines += ["* top-plate switches",
               "xtopp TOPP VCM TOP AVDD VSS top_switch",
               "xtopn TOPN VCM TOP AVDD VSS top_switch", ""]
