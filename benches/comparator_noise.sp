@@ -56,6 +56,25 @@ xprobe probesensed probegate probesource 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 hprobe probecurrent 0 vprobesense 1
 
+* copies of XM6 to XM9 on the StrongARM's labelled nets
+* The drawn cell's devices are renumbered by extraction, so their operating
+* points are read from copies whose terminals follow the same nets.
+egate6 gate6 0 xdut.prep 0 1
+edrain6 drain6 0 xdut.xarm.xn 0 1
+esource6 source6 0 xdut.xarm.ps 0 1
+xcopy6 drain6 gate6 source6 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+egate7 gate7 0 xdut.pren 0 1
+edrain7 drain7 0 xdut.xarm.xp 0 1
+xcopy7 drain7 gate7 source6 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+earmp armpcopy 0 xdut.armp 0 1
+earmn armncopy 0 xdut.armn 0 1
+xcopy8 armncopy armpcopy drain6 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xcopy9 armpcopy armncopy drain7 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
 * simulator temperature in Celsius, for kT
 btemperature temperature 0 v=temper
 
@@ -94,15 +113,15 @@ set preamp_noise = "$&onoise_total"
 * over that window, its input-referred share is 4kT gamma / G, with the
 * reset kT/C of the two drains added.
 save v(clk) v(vdd) v(xdut.prep) v(xdut.armp) v(xdut.armn) v(xdut.xarm.xn) v(xdut.xarm.xp) v(xdut.xarm.ps)
-+ @m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarm.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xarm.xm7.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarm.xm8.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xarm.xm9.msky130_fd_pr__nfet_01v8[vth]
++ @m.xcopy6.msky130_fd_pr__nfet_01v8[gm] @m.xcopy6.msky130_fd_pr__nfet_01v8[id]
++ @m.xcopy7.msky130_fd_pr__nfet_01v8[gm] @m.xcopy7.msky130_fd_pr__nfet_01v8[id]
++ @m.xcopy8.msky130_fd_pr__nfet_01v8[vth] @m.xcopy9.msky130_fd_pr__nfet_01v8[vth]
 tran 1p 2n
-let gm_pair = 0.5 * (@m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xarm.xm7.msky130_fd_pr__nfet_01v8[gm])
-let id_pair = 0.5 * (@m.xdut.xarm.xm6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xarm.xm7.msky130_fd_pr__nfet_01v8[id])
+let gm_pair = 0.5 * (@m.xcopy6.msky130_fd_pr__nfet_01v8[gm] + @m.xcopy7.msky130_fd_pr__nfet_01v8[gm])
+let id_pair = 0.5 * (@m.xcopy6.msky130_fd_pr__nfet_01v8[id] + @m.xcopy7.msky130_fd_pr__nfet_01v8[id])
 let drains = 0.5 * (v(xdut.xarm.xn) + v(xdut.xarm.xp))
-let turn_on_n = v(xdut.armp) - v(xdut.xarm.xn) - @m.xdut.xarm.xm8.msky130_fd_pr__nfet_01v8[vth]
-let turn_on_p = v(xdut.armn) - v(xdut.xarm.xp) - @m.xdut.xarm.xm9.msky130_fd_pr__nfet_01v8[vth]
+let turn_on_n = v(xdut.armp) - v(xdut.xarm.xn) - @m.xcopy8.msky130_fd_pr__nfet_01v8[vth]
+let turn_on_p = v(xdut.armn) - v(xdut.xarm.xp) - @m.xcopy9.msky130_fd_pr__nfet_01v8[vth]
 let turn_on = 0.5 * (turn_on_n + turn_on_p + abs(turn_on_n - turn_on_p))
 let half = 0.5 * v(vdd)[0]
 meas tran window_start when v(clk)=$&half rise=1

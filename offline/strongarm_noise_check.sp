@@ -53,6 +53,14 @@ xreplica7up drain7sup gate7up source7 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 bgm7 gm7 0 v=max((i(vsense7up) - i(vsense7)) / 1m, 0)
 
+* copies of the cross-coupled NMOS XM8 and XM9 for their thresholds
+earmp armpcopy 0 armp 0 1
+earmn armncopy 0 armn 0 1
+xreplica8 armncopy armpcopy drain6 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xreplica9 armpcopy armncopy drain7 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
 * channel noise of the input pair, 4kT gamma gm, from seeded 4 ps Gaussian steps
 * The 1 nS under the root keeps its slope finite where gm is zero, and the
 * 0.7 ps delay keeps the steps off the clock edges, where coinciding
@@ -80,14 +88,14 @@ set kt = "$&kt"
 
 * find the latch window of the first edge, noiseless, as the noise bench does
 save v(clk) v(vdd) v(inp) v(armp) v(armn) v(xarm.xn) v(xarm.xp) v(xarm.ps) v(gm6) v(gm7)
-+ @m.xarm.xm8.msky130_fd_pr__nfet_01v8[vth] @m.xarm.xm9.msky130_fd_pr__nfet_01v8[vth]
-+ @m.xarm.xm6.msky130_fd_pr__nfet_01v8[id] @m.xarm.xm7.msky130_fd_pr__nfet_01v8[id]
++ @m.xreplica8.msky130_fd_pr__nfet_01v8[vth] @m.xreplica9.msky130_fd_pr__nfet_01v8[vth]
++ i(vsense6) i(vsense7)
 tran 1p 2n
 let gm_pair = 0.5 * (v(gm6) + v(gm7))
-let id_pair = 0.5 * (@m.xarm.xm6.msky130_fd_pr__nfet_01v8[id] + @m.xarm.xm7.msky130_fd_pr__nfet_01v8[id])
+let id_pair = 0.5 * (i(vsense6) + i(vsense7))
 let drains = 0.5 * (v(xarm.xn) + v(xarm.xp))
-let turn_on_n = v(armp) - v(xarm.xn) - @m.xarm.xm8.msky130_fd_pr__nfet_01v8[vth]
-let turn_on_p = v(armn) - v(xarm.xp) - @m.xarm.xm9.msky130_fd_pr__nfet_01v8[vth]
+let turn_on_n = v(armp) - v(xarm.xn) - @m.xreplica8.msky130_fd_pr__nfet_01v8[vth]
+let turn_on_p = v(armn) - v(xarm.xp) - @m.xreplica9.msky130_fd_pr__nfet_01v8[vth]
 let turn_on = 0.5 * (turn_on_n + turn_on_p + abs(turn_on_n - turn_on_p))
 let half = 0.5 * v(vdd)[0]
 meas tran window_start when v(clk)=$&half rise=1
