@@ -38,12 +38,12 @@ PYTHON_EXE ?= python3
 
 # Each drawn leaf has its own Magic script, layout/CELL.tcl, which prints its
 # progress on lines that begin with its name.
-LAYOUT_CELLS := cdac_array top_switch comparator_bias
+LAYOUT_CELLS := cdac_array top_switch comparator_bias sr_latch
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # leaves drawn as one row of generated devices
-build/layout/top_switch.gds build/layout/comparator_bias.gds: layout/devices.tcl
+build/layout/top_switch.gds build/layout/comparator_bias.gds build/layout/sr_latch.gds: layout/devices.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
