@@ -20,6 +20,8 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/sortdac.toml
 	signoff run signoff/cdac_array.toml
+	signoff run signoff/comparator.toml
+	signoff run signoff/sampling_switch.toml
 
 # leaf netlists
 netlists: $(NETLISTS)
