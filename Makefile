@@ -38,7 +38,7 @@ PYTHON_EXE ?= python3
 
 # Each drawn leaf has its own Magic script, layout/CELL.tcl, which prints its
 # progress on lines that begin with its name.
-LAYOUT_CELLS := cdac_array
+LAYOUT_CELLS := cdac_array bootstrap_switch
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
