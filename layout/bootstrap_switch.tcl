@@ -105,7 +105,7 @@ proc pin {name layer index} {
 proc fingers {w} {
     global finger_max
     set count [expr {int(ceil($w / $finger_max - 1e-9))}]
-    return [list $count [expr {round(double($w) / $count * 200) / 200.0}]]
+    return [list $count [expr {round($w / $count * 200) / 200.0}]]
 }
 
 # Horizontal extent of a device: diffusion width, and the gate contact east of it
@@ -190,8 +190,9 @@ load bootstrap_switch
 units internal
 drc off
 
+# Read the sizes as reals, because Tcl divides integers to an integer
 foreach {name kind w l gate source drain} $devices {
-    set device($name) [list $kind $w $l $gate $source $drain]
+    set device($name) [list $kind [expr {double($w)}] [expr {double($l)}] $gate $source $drain]
 }
 foreach {group row rail members} $groups {
     set group_row($group) $row

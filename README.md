@@ -152,7 +152,7 @@ In SPICE the converter is `sortdac` in `design/sortdac.spice`, with `sortdac_ana
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells and the SPICE levels above them |
-| layout/ | Magic script of the drawn cdac_array |
+| layout/ | Magic scripts of the drawn cells, cdac_array and bootstrap_switch |
 | rtl/ | sar_logic and its d_cosim wrapper |
 | model/ | real-number SystemVerilog model of the converter, one file a block |
 | flow/ | OpenROAD flow configuration, constraints, scripts and clock gate of sar_logic |
@@ -161,4 +161,4 @@ In SPICE the converter is `sortdac` in `design/sortdac.spice`, with `sortdac_ana
 | tools/ | unit measurement, order builder, block parameters, model runner, spectrum and linearity, top netlist writer, sampling deck writer, plots, layout picture |
 | signoff/ | sortdac.toml, cdac_array.toml, the locked limits, the pending list |
 | tests/ | pytest and logic tests; tests/cases/ holds the project's own inputs and tests/faults/ the planted faults |
-| doc/ | datasheet, design review, design failure notes, array layout, corner crossings, comparator noise, reference pins, logic flow; results/ holds the tables of make sweep and make linearity |
+| doc/ | datasheet, design review, design failure notes, array layout, bootstrapped switch layout, corner crossings, comparator noise, reference pins, logic flow; results/ holds the tables of make sweep and make linearity |
