@@ -55,9 +55,18 @@ build/layout/%.gds: layout/%.tcl
 	@grep '^$*:' build/layout/$*.log
 	@test -s $@
 
-layout-png: build/layout/cdac_array.gds
-	$(PYTHON_EXE) tools/layout_png.py $< doc/plots/cdac_array.png \
+COMPARATOR_LEAVES := preamp comparator_bias strongarm sr_latch
+SWITCH_LEAVES := bootstrap_switch top_switch
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/cdac_array.gds doc/plots/cdac_array.png \
 		--caption "cdac_array as drawn by layout/cdac_array.tcl, picture by tools/layout_png.py"
+	$(PYTHON_EXE) tools/layout_png.py $(COMPARATOR_LEAVES:%=build/layout/%.gds) doc/plots/comparator_layout.png \
+		--layers devices --width 1200 \
+		--caption "comparator leaves as drawn by their scripts in layout/, picture by tools/layout_png.py"
+	$(PYTHON_EXE) tools/layout_png.py $(SWITCH_LEAVES:%=build/layout/%.gds) doc/plots/sampling_switch_layout.png \
+		--layers devices --width 900 \
+		--caption "bootstrap_switch and top_switch as drawn by their scripts in layout/, picture by tools/layout_png.py"
 
 # SAR logic and its d_cosim libraries
 LOGIC_RTL := rtl/sar_logic.sv rtl/sar_ctrl.sv rtl/order_reg.sv rtl/unit_map.sv rtl/clock_gate.sv

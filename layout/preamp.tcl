@@ -459,8 +459,9 @@ set rail_west [expr {min($pair_ring_west, $cap_west)}]
 shape metal1 $rail_west [expr {$vdd_y - 0.3}] [expr {-$rail_west}] [expr {$vdd_y + 0.3}]
 pin VDD metal1 6 inout
 
-# Write the cell, then check it. Magic's full DRC style loads a CIF style
-# of its own that has no resistor implant, so the GDS is written first.
+# Write the cell, then check it
+# A GDS written after Magic's DRC check lacks the loads' RPM implant, so the
+# GDS is written first.
 file mkdir build/layout
 gds write build/layout/preamp.gds
 puts "preamp: wrote build/layout/preamp.gds"
