@@ -114,3 +114,41 @@ Third review
      - minor
      - Both include ``benches/dac_side.spice``.
      - dac_settling and sampling_error gave the same figures at tt before and after the move (13.939 ns and 0.058294 LSB).
+
+Fourth review
+-------------
+
+The fourth review read the plan for a measurement mode and for the drawn blocks after the array against the landed design, by reading and short behavioural calculations. The measurement mode goes beyond the specification and is *not built yet*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With a quiet input at -3 LSB and the slot under test moved into position 31 of a thermometer map, half the slots move the threshold by exactly 0 and the other half by the slot difference, so an absolute code measures the slot to 0.75 to 0.85 of its sigma.
+     - serious
+     - Measurement frames alternate positions 0 and 62, which sit on opposite sides for codes 16 to 1007, with the slot under test at 0 and a fixed reference at 62, so the difference of the two frames' means cancels the offset and every other slot.
+     - *Not built yet* (measurement mode).
+   * - Two taps on at once short a 24.8 kOhm segment of the string, and the P mux lacks tap 16 and the N mux tap 0, so a dither step between taps is 0.03 to 0.44 LSB instead of a quarter.
+     - serious
+     - A switched dither capacitor pair on each top plate, stepped between single taps at the hold edge, parked on tap 8 when the mode is off.
+     - *Not built yet* (measurement mode).
+   * - Sums of integer codes over equal frame counts tie on most dice, and the order builder refuses ties.
+     - serious
+     - A slot-value input of 64 finite values of either sign, with exact ties broken by slot number. The unit-value input keeps refusing ties.
+     - *Not built yet* (measurement mode).
+   * - Extraction renumbers a drawn cell's devices, so comparator_noise (@m.xdut.xarm.xm6[gm] and others) and comparator_headroom (@m.xdut.xpre.xm3[vdsat]) lose their vectors, and comparator_noise, comparator_noise_common_mode and comparator_tail_headroom can't run.
+     - serious
+     - Both decks read the operating points from copies of the devices whose terminals follow labelled nets (TAIL, NBIAS, XN, XP, PS and the nets between the leaves), before the layout keys were set. On the schematic the noise deck gave the same 170 uV at tt as before (window 136 ps, StrongARM share 0.92 mV), and the headroom deck the same 172 mV at ss_cold and 0.65 V.
+     - comparator_noise, comparator_noise_common_mode and comparator_tail_headroom on the extracted comparator, and the planted fault ``tests/faults/preamp_tail_length.patch``, now made in the schematic and the layout script alike.
+   * - With only MSW and MBIN in the isolated p-well of the bootstrapped switch, MPGDN and MST (body on cap_bottom in the schematic) have no well to sit in. LVS reports two body mismatches, and moving their bodies to VSS would put up to 1.5 V of source-body bias on MPGDN.
+     - serious
+     - MSW, MBIN, MPGDN and MST share one isolated p-well on cap_bottom over a deep n-well tied to VDD.
+     - The LVS match of ``signoff/sampling_switch.toml``.
+   * - CWBOOT and CWBUS (30 fF each) estimate the BOOT and BUS wires along the 64 unit drivers. Dropped with the switch's other estimates when it is drawn, they would make the sampling rows optimistic.
+     - minor
+     - They moved out of the switch cell to the level that holds the drivers, ``benches/dac_side.spice`` and the converter top, before the switch was drawn.
+     - sampling_error and sampling_nyquist, through both the models configuration and ``signoff/sampling_switch.toml``.
