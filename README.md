@@ -13,48 +13,61 @@ CLK, RST_N, EN, ROT_MODE, ORD_* --> [sar_logic: sar_ctrl, order_reg, unit_map] -
 
 ## Results
 
-doc/datasheet.md is the user guide, with every row, its corner and source, the model's sweeps and the logic's figures. Every figure below is from the CI run on commit 23963a9 of `signoff run signoff/sortdac.toml`, in which all 24 rows and the power goal passed. The leaf cells are simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only) in every bench. Mismatch is off unless samples are given. "Model" marks the real-number model, whose parameters come from block simulations at the same corner.
+The sortdac datasheet in doc/ is the user guide, with every row, its corner and source, the model's sweeps and the logic's figures. Every figure below is from the CI run on commit 256427a (`.ci/run` on a clean clone, 46.7 minutes of wall time and 283 CPU-minutes on 8 cores), in which all four configurations ended SIGNOFF PASS: `signoff/sortdac.toml` with all 24 rows and the power goal, `signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml`. Seven leaves are drawn and simulated as extracted (capacitance only) in every bench: cdac_array, the four comparator leaves, bootstrap_switch and top_switch. The unit drivers, the string, the tap muxes and ref_decap are simulated as netlisted from xschem, with estimated wire loads. Mismatch is off unless samples are given. "Model" marks the real-number model, whose parameters come from block simulations at the same corner.
 
 | Row | Limit | Figure | Bench and corner | Source |
 |---|---|---|---|---|
-| comparator_noise | at most 400 uV | 228 uV (worst; 129 to 228 uV) | comparator_noise at every corner (estimate from .noise) | schematic |
-| comparator_offset | sigma at most 6 mV | 2.76 mV | comparator_offset at tt, 30 seeded samples | schematic |
-| comparator_decision | at most 15 ns | 0.68 ns | comparator_decision at ss_cold | schematic |
-| dac_settling | at most 60 ns | 13.0 ns | dac_settling at ss_hot, in both configurations | extracted array |
-| conversion_typical | at most 2 LSB | 0 LSB | conversion at tt | transistors |
-| conversion | at most 2 LSB | 1 LSB at ff_cold, 0 LSB at the other corners | conversion at every corner | transistors |
-| sndr | at least 58 dB | 59.08 dB (worst; 59.08 to 60.41 dB) | model_sndr at every corner, 4 seeded samples each | model |
-| power | at most 100 uW | 24.8 uW | power at tt | transistors |
+| comparator_noise | at most 400 uV | 207 uV (worst; 123 to 207 uV) | comparator_noise at every corner (estimate from .noise) | extracted comparator |
+| comparator_offset | sigma at most 6 mV | 2.61 mV | comparator_offset at tt, 30 seeded samples | extracted comparator |
+| comparator_decision | at most 15 ns | 1.06 ns | comparator_decision at ss_cold | extracted comparator |
+| dac_settling | at most 60 ns | 14.2 ns | dac_settling at ss_hot, 13.2 ns in `signoff/cdac_array.toml` | extracted leaves |
+| conversion_typical | at most 2 LSB | 0 LSB | conversion at tt | transistors, extracted leaves |
+| conversion | at most 2 LSB | 1 LSB at ff_cold and ff_hot, 0 LSB at the other corners | conversion at every corner | transistors, extracted leaves |
+| sndr | at least 58 dB | 58.25 dB (worst; 58.25 to 60.48 dB) | model_sndr at every corner, 4 seeded samples each | model |
+| power | at most 100 uW | 24.0 uW | power at tt | transistors, extracted leaves |
 | model_agreement | at most 1 LSB | 0 LSB | model_agreement at tt | model and transistors |
 | sorting_sfdr_gain (stretch) | at least 6 dB | 13.7 dB | model_sorting at tt, 200 unit sets at 1 % | model |
-| sorting_sfdr_spread (stretch) | at most 0.5 | 0.195 | model_sorting at tt | model |
+| sorting_sfdr_spread (stretch) | at most 0.5 | 0.194 | model_sorting at tt | model |
 | logic_bench | 0 failures | 0 | logic_bench (Icarus) | logic |
 | logic_reset | 0 unknown outputs | 0 | logic_reset (Icarus) | logic |
 | logic_route | 0 violations | 0 | logic_flow | routed logic |
 | logic_setup_slack | at least 0 ns | 86.2 ns | logic_flow, slow and fast, 5 % derate | routed logic |
 | logic_hold_slack | at least 0 ns | 0.158 ns | logic_flow, slow and fast, 5 % derate | routed logic |
-| power goal (power plus logic_power) | at most 100 uW | 44.1 uW | power and logic_flow at tt | transistors and routed logic |
-| sndr_typical (project row) | at least 58 dB | 59.93 dB (worst) | model_sndr at tt, 2 samples | model |
+| power goal (power plus logic_power) | at most 100 uW | 43.3 uW | power and logic_flow at tt | transistors and routed logic |
+| sndr_typical (project row) | at least 58 dB | 59.55 dB (worst) | model_sndr at tt, 2 samples | model |
 | logic_power (project row) | at most 75 uW | 19.3 uW | logic_flow at tt | routed logic |
-| sampling_error (project row) | at most 0.25 LSB | 0.065 LSB (worst; 0.049 to 0.065 LSB) | sampling_error (10 kHz) at every corner | transistors |
-| sampling_nyquist (project row) | at most 0.25 LSB | 0.067 LSB (worst; 0.047 to 0.067 LSB) | sampling_nyquist (93.3 kHz) at every corner | transistors |
-| tap_settling (project row) | at most 60 ns | 8.3 ns (worst; 4.6 to 8.3 ns) | tap_settling at every corner | schematic |
+| sampling_error (project row) | at most 0.25 LSB | 0.062 LSB (worst; 0.042 to 0.062 LSB) | sampling_error (10 kHz) at every corner | transistors, extracted leaves |
+| sampling_nyquist (project row) | at most 0.25 LSB | 0.071 LSB (worst; 0.047 to 0.071 LSB) | sampling_nyquist (93.3 kHz) at every corner | transistors, extracted leaves |
+| tap_settling (project row) | at most 60 ns | 8.3 ns (worst; 4.6 to 8.3 ns) | tap_settling at every corner | schematic string and tap muxes, extracted switches and comparator |
 | unit_measurement (project row) | at most 0.02 % | 1.8e-6 % | unit_measurement at tt, 2 seeded samples | extracted array |
-| comparator_tail_headroom (project row) | at least 50 mV | 172 mV (least; 172 to 356 mV) | comparator_headroom at every corner, common mode 0.65, 0.75 and 0.85 V | schematic |
-| comparator_noise_common_mode (project row) | at most 400 uV | 229 uV (worst) | comparator_noise at every corner, common mode 0.65 and 0.85 V | schematic |
-| comparator_decision_common_mode (project row) | at most 15 ns | 0.68 ns (worst) | comparator_decision at every corner, common mode 0.65 and 0.85 V | schematic |
-| comparator_offset_extremes (project row) | sigma at most 6 mV | 2.93 mV (worst) | comparator_offset at ss_cold and ff_hot, 10 seeded samples each | schematic |
-| cdac_array DRC, LVS | zero errors, a match | zero errors, matched | signoff/cdac_array.toml (Magic and KLayout DRC) | drawn array |
+| comparator_tail_headroom (project row) | at least 50 mV | 178 mV (least; 178 to 363 mV) | comparator_headroom at every corner, common mode 0.65, 0.75 and 0.85 V | extracted comparator |
+| comparator_noise_common_mode (project row) | at most 400 uV | 207 uV (worst) | comparator_noise at every corner, common mode 0.65 and 0.85 V | extracted comparator |
+| comparator_decision_common_mode (project row) | at most 15 ns | 1.07 ns (worst) | comparator_decision at every corner, common mode 0.65 and 0.85 V | extracted comparator |
+| comparator_offset_extremes (project row) | sigma at most 6 mV | 2.72 mV (worst) | comparator_offset at ss_cold and ff_hot, 10 seeded samples each | extracted comparator |
+| sampling_nyquist in `signoff/sampling_switch.toml` (project row) | at most 0.25 LSB | 0.067 LSB (worst) | sampling_nyquist at tt, ss_hot and ff_cold | extracted switches, other blocks on their schematics |
+| DRC, LVS of the seven drawn leaves | zero errors, a match | zero errors, every leaf matched | `signoff/cdac_array.toml`, `signoff/comparator.toml`, `signoff/sampling_switch.toml` (Magic and KLayout DRC) | drawn leaves |
 
-The run ended SIGNOFF PASS for both configurations, `signoff/sortdac.toml` and `signoff/cdac_array.toml`. All four planted faults were caught: the preamp's tail length by comparator_tail_headroom, its load length by sndr_typical (55.96 dB), the rotation sign in unit_map by logic_bench (8 failures) and the plate spacing of the array by Magic's DRC. An earlier run on a709bd5 gave the same figures, but did not count the logic fault as caught, because the logic bench printed its misses on lines that began with ERROR, which voids a run. The bench now words them as misses.
+All four planted faults were caught in that run: the preamp's tail length by comparator_tail_headroom (-113 mV at ff_hot), its load length by sndr_typical (56.95 dB), the rotation sign in unit_map by logic_bench (8 failures) and the plate spacing of the array by Magic's DRC. Both preamp faults now make the same slip in the schematic and in the preamp's layout script, so the drawn cell still matches its schematic and the slip reaches the extracted netlist.
 
-The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold. The LSB unit of the drawn array is about 1 % heavier than an MSB unit, which the model's linearity run shows as a DNL of about -0.4 LSB at every 16th code (doc/failures/array_lsb_top_coupling.md). The power row covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice, so its power comes from the routed block.
+The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold and ff_hot. The LSB unit of the drawn array is about 1 % heavier than an MSB unit, which the model's linearity run shows as a DNL of about -0.4 LSB at every 16th code (see the note on the LSB unit's top-plate coupling). The power row covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice, so its power comes from the routed block.
 
-The drawn array measures 33.5 um by 34.9 um (1168 um²) with 143.5 fF of extracted wiring capacitance. Its layout, the runs at the crossings of the corners, the comparator's noise estimate and the reference pins are described in doc/.
+The sndr row's worst figure fell from 59.08 dB to 58.25 dB with the drawn leaves. The block simulations of that sample (ff_hot, seed 2) put a sampling error of 0.21 LSB rms into the model, almost all of it a residual of the same sign in every frame, which the model adds as a random error at each sample (see Sampling error in the model, in the datasheet). The row is met at every corner and sample.
+
+| Drawn leaf | Area | Extracted wiring | Layout page |
+|---|---|---|---|
+| cdac_array | 1168 um² | 143.5 fF | Capacitor array layout |
+| preamp | 1654 um² | 53.7 fF | Comparator layout |
+| comparator_bias | 2141 um² | 53.6 fF | Comparator layout |
+| strongarm | 98 um² | 15.2 fF | StrongARM latch layout |
+| sr_latch | 519 um² | 51.2 fF | Comparator layout |
+| bootstrap_switch | 1873 um² | 207.2 fF | Sampling switch layout |
+| top_switch | 102 um² | 12.2 fF | Sampling switch layout |
+
+The areas and wiring are from the same CI run. The runs at the crossings of the corners, the comparator's noise estimate and the reference pins are described in doc/, and the crossings were run before the leaves were drawn.
 
 ## Use
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, xschem, Magic, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest and numpy, and the `signoff` sign-off tool. `make layout-png`, which redraws the picture of the array, also needs the klayout module of the Python in `PYTHON_EXE`, and the plot targets below need matplotlib. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, xschem, Magic, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest and numpy, and the `signoff` sign-off tool. `make layout-png`, which redraws the pictures of the drawn leaves, also needs the klayout module of the Python in `PYTHON_EXE`, and the plot targets below need matplotlib. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Convert the eight DC inputs at the typical corner and print their codes:
 
@@ -62,7 +75,7 @@ Convert the eight DC inputs at the typical corner and print their codes:
 make convert
 ```
 
-Take sar_logic through the OpenROAD flow on sky130_fd_sc_hd into `build/flow`, and print its routing violations, its worst slack at the slow and fast corners and its power at tt (doc/logic_flow.md):
+Take sar_logic through the OpenROAD flow on sky130_fd_sc_hd into `build/flow`, and print its routing violations, its worst slack at the slow and fast corners and its power at tt (see SAR logic through the OpenROAD flow, in doc/):
 
 ```
 make flow
@@ -76,7 +89,7 @@ Run the model's longer records, which CI does not run, and redraw their plots in
 | `make linearity` | INL and DNL by code density at ff_hot, sorted against fixed order, 2 mismatch samples | about 1.5 minutes |
 | `make spectrum` | the model_sndr bench at ff_hot, 2 samples, and the spectrum of sample 2 | about 1 minute |
 
-Run the tests and the whole sign-off of both configurations, `signoff/sortdac.toml` for the converter and `signoff/cdac_array.toml` for the drawn array (this is what CI runs):
+Run the tests and the whole sign-off of all four configurations, `signoff/sortdac.toml` for the converter and `signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml` for the drawn leaves (this is what CI runs):
 
 ```
 make test
@@ -159,6 +172,6 @@ In SPICE the converter is `sortdac` in `design/sortdac.spice`, with `sortdac_ana
 | benches/ | ngspice benches, the conversion bench's host, the model benches and their harness |
 | offline/ | configurations and decks of the runs made outside CI (corner crossings, reference bond wires, StrongARM noise check) |
 | tools/ | unit measurement, order builder, block parameters, model runner, spectrum and linearity, top netlist writer, sampling deck writer, plots, layout picture |
-| signoff/ | sortdac.toml, cdac_array.toml, the locked limits, the pending list |
+| signoff/ | sortdac.toml, cdac_array.toml, comparator.toml, sampling_switch.toml, the locked limits, the pending list |
 | tests/ | pytest and logic tests; tests/cases/ holds the project's own inputs and tests/faults/ the planted faults |
-| doc/ | datasheet, design review, design failure notes, array layout, bootstrapped switch layout, corner crossings, comparator noise, reference pins, logic flow; results/ holds the tables of make sweep and make linearity |
+| doc/ | datasheet, design review, design failure notes, layouts of the array, the comparator, the StrongARM latch and the sampling switches, corner crossings, comparator noise, reference pins, logic flow; results/ holds the tables of make sweep and make linearity |

@@ -45,6 +45,23 @@ Extraction renumbers a drawn cell's devices, so the benches no longer read devic
 | strongarm | XN, XP, PS, CLKI, CLKB |
 | sr_latch | none besides its ports |
 
+## Extracted figures
+
+The figures are from the CI run on commit 256427a (`signoff run signoff/comparator.toml` and `signoff run signoff/sortdac.toml`), on the extracted leaves.
+
+| Figure | Value |
+|---|---|
+| preamp.area_um2, preamp.wiring_fF | 1654 um², 53.7 fF |
+| comparator_bias.area_um2, comparator_bias.wiring_fF | 2141 um², 53.6 fF |
+| strongarm.area_um2, strongarm.wiring_fF | 98 um², 15.2 fF |
+| sr_latch.area_um2, sr_latch.wiring_fF | 519 um², 51.2 fF |
+| comparator_decision at ss_cold, 1 mV overdrive | 1.06 ns (limit 15 ns) |
+| comparator_noise, worst corner (ff_hot) | 207 uV (limit 400 uV) |
+| comparator_offset, sigma of 30 samples at tt | 2.61 mV (limit 6 mV) |
+| comparator_tail_headroom, least (ss_cold, 0.65 V) | 178 mV (at least 50 mV) |
+
+On the schematics, before the leaves were drawn, the same rows gave 0.68 ns, 228 uV, 2.76 mV and 172 mV (CI run on commit 23963a9). The decision is slower on the drawn leaves mostly because of the SR latch's wiring: with only comparator_bias and sr_latch drawn, a `signoff sim` run of comparator_decision at ss_cold gave 1.01 ns, against 0.65 ns with only comparator_bias drawn.
+
 ## Checks
 
 `signoff run signoff/comparator.toml` runs Magic's and KLayout's DRC, the LVS match, the extraction and comparator_decision at ss_cold on the four extracted leaves. While you draw, `signoff extract signoff/comparator.toml CELL` runs the match and writes `build/extracted/CELL.spice` in seconds, and `--only drc,lvs,pex` skips the bench.

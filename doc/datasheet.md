@@ -10,14 +10,16 @@ sortdac is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on SKY130 fo
 | Sample rate | 200 kS/s with a 3.2 MHz clock, 16 cycles a frame | |
 | Full scale | plus or minus 1.5 V differential, VREF = 1.5 V | |
 | Supply | 1.62 to 1.98 V, -20 to 85 C | |
-| SNDR, -1 dBFS at 99.9 kHz | 59.1 dB at the worst corner and sample (ff_hot), 59.9 to 60.1 dB at tt | model |
-| SFDR, -1 dBFS at 99.9 kHz | 82.2 dB at the worst corner and sample | model |
-| Power, supply and reference | 24.8 uW at tt | transistors, extracted array |
+| SNDR, -1 dBFS at 99.9 kHz | 58.3 dB at the worst corner and sample (ff_hot), 59.5 to 60.3 dB at tt | model |
+| SFDR, -1 dBFS at 99.9 kHz | 81.6 dB at the worst corner and sample (ss_cold) | model |
+| Power, supply and reference | 24.0 uW at tt | transistors, extracted leaves |
 | Logic power | 19.3 uW at tt | routed and extracted logic |
 | Capacitor array | 33.5 um by 34.9 um a side | drawn |
+| Comparator leaves | 4,411 um² in all (preamp 1,654, bias 2,141, StrongARM 98, SR latch 519) | drawn |
+| Sampling switches | 1,873 um² (bootstrapped switch) and 102 um² (top-plate switch) a side | drawn |
 | Logic | 296.5 um by 296.5 um, 4,943 cells | routed |
 
-Every figure in this datasheet names the run that made it. Unless stated otherwise it is from the CI run of `signoff run signoff/sortdac.toml` on commit 23963a9, which ended SIGNOFF PASS with every row of the specification met, the power goal held and every planted fault caught. In that run the leaf cells were simulated as netlisted from xschem, with estimated wire loads, and the capacitor array as drawn and extracted (capacitance only). "Model" marks a figure of the real-number model, whose parameters come from block simulations of the same kind at the same corner.
+Every figure in this datasheet names the run that made it. Unless stated otherwise it is from the CI run on commit 256427a (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for all four configurations, with every row of the specification met, the power goal held and every planted fault caught. In that run seven leaves were simulated as drawn and extracted (capacitance only): the capacitor array, the four comparator leaves and the two sampling switches. The unit drivers, the string, the tap muxes and ref_decap were simulated as netlisted from xschem, with estimated wire loads. "Model" marks a figure of the real-number model, whose parameters come from block simulations of the same kind at the same corner.
 
 ## Operation
 
@@ -74,14 +76,14 @@ ROT_MODE selects how the rotation state moves from one frame to the next.
 | 2 | steps of 1, 2 or 3 drawn from an LFSR |
 | 3 | 0, 1, 2, 3, 2, 1, ... |
 
-Use ROT_MODE 2. The model_sorting bench measured every mode at the typical corner over 200 seeded unit sets at 1 % unit sigma, each converted once in the fixed unsorted order (reset order, ROT_MODE 0) and once in sorted order in each ROT_MODE. The pseudo-random step gave the highest mean SFDR and by far the smallest spread, because a fixed cycle turns the residual group errors into tones at fs/4 and fs/2. The figures below are from the model, in the CI run on commit 23963a9 (bench model_sorting, about 2 CPU-minutes with its block simulations).
+Use ROT_MODE 2. The model_sorting bench measured every mode at the typical corner over 200 seeded unit sets at 1 % unit sigma, each converted once in the fixed unsorted order (reset order, ROT_MODE 0) and once in sorted order in each ROT_MODE. The pseudo-random step gave the highest mean SFDR and by far the smallest spread, because a fixed cycle turns the residual group errors into tones at fs/4 and fs/2. The figures below are from the model, in the CI run on commit 256427a (bench model_sorting, about 2 CPU-minutes with its block simulations).
 
 | Sorted order in | Mean SFDR above the fixed order | SFDR sigma over that of the fixed order |
 |---|---|---|
-| ROT_MODE 0 | 10.8 dB | 0.48 |
-| ROT_MODE 1 | 9.7 dB | 0.67 |
-| ROT_MODE 2 | 13.7 dB | 0.20 |
-| ROT_MODE 3 | 11.4 dB | 0.59 |
+| ROT_MODE 0 | 10.8 dB | 0.47 |
+| ROT_MODE 1 | 9.7 dB | 0.66 |
+| ROT_MODE 2 | 13.7 dB | 0.19 |
+| ROT_MODE 3 | 11.4 dB | 0.58 |
 
 Every bench that converts with a written order uses ROT_MODE 2.
 
@@ -126,46 +128,47 @@ The groups rotate from frame to frame as in Fig. 6. The macro also offers the ps
 
 ## Performance
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with high resistor and capacitor values at ss and low values at ff. Mismatch is off unless samples are given. The figures are from the CI run on commit 23963a9.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with high resistor and capacitor values at ss and low values at ff. Mismatch is off unless samples are given. The figures are from the CI run on commit 256427a.
 
 | Row | Limit | Figure | Corners or samples | Source |
 |---|---|---|---|---|
-| comparator_noise | at most 400 uV | 228 uV worst (129 to 228 uV) | all five, .noise estimate | schematic |
-| comparator_offset | sigma at most 6 mV | 2.76 mV | tt, 30 samples | schematic |
-| comparator_decision | at most 15 ns | 0.68 ns | ss_cold, 1 mV overdrive | schematic |
-| dac_settling | at most 60 ns | 13.0 ns | ss_hot | extracted array |
-| conversion_typical | at most 2 LSB | 0 LSB | tt | transistors, extracted array |
-| conversion | at most 2 LSB | 1 LSB at ff_cold, 0 LSB elsewhere | all five | transistors, extracted array |
-| sndr | at least 58 dB | 59.08 dB worst (59.08 to 60.41 dB) | all five, 4 samples each | model |
-| power | at most 100 uW | 24.8 uW | tt | transistors, extracted array |
+| comparator_noise | at most 400 uV | 207 uV worst (123 to 207 uV) | all five, .noise estimate | extracted comparator |
+| comparator_offset | sigma at most 6 mV | 2.61 mV | tt, 30 samples | extracted comparator |
+| comparator_decision | at most 15 ns | 1.06 ns | ss_cold, 1 mV overdrive | extracted comparator |
+| dac_settling | at most 60 ns | 14.2 ns | ss_hot | extracted leaves, drivers on the schematic |
+| conversion_typical | at most 2 LSB | 0 LSB | tt | transistors, extracted leaves |
+| conversion | at most 2 LSB | 1 LSB at ff_cold and ff_hot, 0 LSB elsewhere | all five | transistors, extracted leaves |
+| sndr | at least 58 dB | 58.25 dB worst (58.25 to 60.48 dB) | all five, 4 samples each | model |
+| power | at most 100 uW | 24.0 uW | tt | transistors, extracted leaves |
 | model_agreement | at most 1 LSB | 0 LSB | tt | model against transistors |
 | sorting_sfdr_gain (stretch) | at least 6 dB | 13.7 dB | tt, 200 unit sets at 1 % | model |
-| sorting_sfdr_spread (stretch) | at most 0.5 | 0.195 | tt, 200 unit sets at 1 % | model |
+| sorting_sfdr_spread (stretch) | at most 0.5 | 0.194 | tt, 200 unit sets at 1 % | model |
 | logic_bench | 0 failures | 0 | | logic around the ideal model, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | logic, Icarus |
 | logic_route | 0 violations | 0 | | routed logic |
 | logic_setup_slack | at least 0 ns | 86.2 ns | slow and fast, 5 % derate | routed and extracted logic |
 | logic_hold_slack | at least 0 ns | 0.158 ns | slow and fast, 5 % derate | routed and extracted logic |
-| power goal: power plus logic_power | at most 100 uW | 44.1 uW | tt | transistors and routed logic |
+| power goal: power plus logic_power | at most 100 uW | 43.3 uW | tt | transistors and routed logic |
 
 The project adds rows of its own, all met in the same run.
 
 | Row | Limit | Figure | Corners or samples | Source |
 |---|---|---|---|---|
-| sndr_typical | at least 58 dB | 59.93 dB worst | tt, 2 samples | model |
+| sndr_typical | at least 58 dB | 59.55 dB worst | tt, 2 samples | model |
 | logic_power | at most 75 uW | 19.3 uW | tt | routed and extracted logic |
-| sampling_error, 10 kHz | at most 0.25 LSB | 0.065 LSB worst | all five | transistors, extracted array |
-| sampling_nyquist, 93.3 kHz | at most 0.25 LSB | 0.067 LSB worst | all five | transistors, extracted array |
-| tap_settling | at most 60 ns | 8.3 ns worst | all five | schematic |
+| sampling_error, 10 kHz | at most 0.25 LSB | 0.062 LSB worst | all five | transistors, extracted leaves |
+| sampling_nyquist, 93.3 kHz | at most 0.25 LSB | 0.071 LSB worst | all five | transistors, extracted leaves |
+| sampling_nyquist in `signoff/sampling_switch.toml` | at most 0.25 LSB | 0.067 LSB worst | tt, ss_hot and ff_cold | extracted switches, other blocks on their schematics |
+| tap_settling | at most 60 ns | 8.3 ns worst | all five | string and tap muxes on the schematic |
 | unit_measurement | at most 0.02 % | 1.8e-6 % | tt, 2 samples | extracted array |
-| comparator_tail_headroom | at least 50 mV | 172 mV least | all five, common mode 0.65, 0.75 and 0.85 V | schematic |
-| comparator_noise_common_mode | at most 400 uV | 229 uV worst | all five, common mode 0.65 and 0.85 V | schematic |
-| comparator_decision_common_mode | at most 15 ns | 0.68 ns worst | all five, common mode 0.65 and 0.85 V | schematic |
-| comparator_offset_extremes | sigma at most 6 mV | 2.93 mV worst | ss_cold and ff_hot, 10 samples each | schematic |
+| comparator_tail_headroom | at least 50 mV | 178 mV least | all five, common mode 0.65, 0.75 and 0.85 V | extracted comparator |
+| comparator_noise_common_mode | at most 400 uV | 207 uV worst | all five, common mode 0.65 and 0.85 V | extracted comparator |
+| comparator_decision_common_mode | at most 15 ns | 1.07 ns worst | all five, common mode 0.65 and 0.85 V | extracted comparator |
+| comparator_offset_extremes | sigma at most 6 mV | 2.72 mV worst | ss_cold and ff_hot, 10 samples each | extracted comparator |
 
-The drawn array passes Magic and KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/cdac_array.toml`).
+The seven drawn leaves pass Magic and KLayout DRC with no error and match their schematics in LVS (`signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml`). comparator_decision through the extracted comparator alone gives the same 1.06 ns at ss_cold in `signoff/comparator.toml`, and dac_settling with only the array extracted gives 13.2 ns at ss_hot in `signoff/cdac_array.toml`.
 
-The conversion rows write a sorted order built from the project's own unit set, read all 64 entries back, check the unit switches of the first trial, and convert the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 in ROT_MODE 2. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold, which comes from the LSB unit's excess described under Linearity. The power figure covers the transistors only, because the logic runs through d_cosim and draws nothing in ngspice. The logic's power comes from the routed block instead, and the goal adds the two.
+The conversion rows write a sorted order built from the project's own unit set, read all 64 entries back, check the unit switches of the first trial, and convert the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 in ROT_MODE 2. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold and ff_hot, which comes from the LSB unit's excess described under Linearity. The power figure covers the transistors only, because the logic runs through d_cosim and draws nothing in ngspice. The logic's power comes from the routed block instead, and the goal adds the two.
 
 The supply edges of the bootstrapped switches and unit drivers take some devices 0.1 to 0.2 V above VDD for 50 to 300 ps, and the boot capacitor's bottom plate dips to -0.3 V at the start of tracking. The static states are within rating. This stays open in the project's list.
 
@@ -198,17 +201,21 @@ Note that each ngspice deck draws its own mismatch for a given seed, so the unit
 
 The sorted order of each run is built from its own measured units by `tools/order_builder.py`.
 
+### Sampling error in the model
+
+The sampling error of a sample is the rms of four residuals, and the model adds it at every sample as a Gaussian. In the CI run on commit 256427a the residuals of the ff_hot samples 2 and 4 were +0.19 to +0.22 LSB and +0.17 to +0.19 LSB, the same sign and nearly the same size in every frame, so they act as an offset of the held value that varies with the mismatch draw. An offset does not lower SNDR, but the model counts it as white noise of the same power. Those two samples came out at 58.25 and 58.43 dB, 1.2 to 1.4 dB below samples 1 and 3 (59.63 and 59.85 dB), whose residuals stay within 0.06 LSB. A `signoff sim` run of model_sndr at ff_hot with `--schematic`, outside CI, gave residuals of -0.13 to -0.11 LSB for sample 2, from another draw of the same statistics. The model was left as it is, so its SNDR is conservative wherever the sampling path has such an offset.
+
 The model_sndr bench converts a -1 dBFS sine of 4091 cycles in 8192 points (99.88 kHz, just below fs/2, where the sampling path is worst) in sorted order with ROT_MODE 2, with the block parameters and the kit's unit mismatch of each sample. It prints SNDR, SFDR and ENOB from `tools/spectrum.py`. A run takes about 65 CPU-seconds, of which the block simulations take about 60.
 
 | Corner | SNDR, 4 samples | SFDR, 4 samples |
 |---|---|---|
-| tt | 59.88 to 60.09 dB | 84.1 to 85.8 dB |
-| ss_cold | 60.16 to 60.41 dB | 84.2 to 85.5 dB |
-| ss_hot | 60.00 to 60.19 dB | 83.9 to 86.5 dB |
-| ff_cold | 59.57 to 59.94 dB | 83.3 to 84.6 dB |
-| ff_hot | 59.08 to 59.69 dB | 82.2 to 84.7 dB |
+| tt | 59.55 to 60.26 dB | 82.7 to 85.8 dB |
+| ss_cold | 60.05 to 60.48 dB | 81.6 to 85.3 dB |
+| ss_hot | 59.84 to 60.23 dB | 83.2 to 85.5 dB |
+| ff_cold | 58.90 to 60.11 dB | 82.3 to 84.5 dB |
+| ff_hot | 58.25 to 59.85 dB | 81.8 to 84.4 dB |
 
-ff_hot is the worst corner, because its low capacitor values raise kT/C and scale the comparator's noise up at the input, and its comparator noise is the highest (228 uV).
+ff_hot is the worst corner, because its low capacitor values raise kT/C and scale the comparator's noise up at the input, and its comparator noise is the highest (206 to 213 uV).
 
 ![Model output spectrum at ff_hot](plots/spectrum.png)
 
@@ -254,7 +261,7 @@ In the fixed order the MSB mismatch shows as a step of about 0.8 LSB at mid-scal
 
 ## Logic implementation
 
-sar_logic (sar_ctrl, order_reg, unit_map and four clock gates) goes through the stock OpenROAD flow on sky130_fd_sc_hd by one script, `flow/run_flow.sh` (`make flow`). The flow repairs the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners together, and the script then times the routed block at each corner on its own with a 5 % derate and extracted parasitics, and takes its power at tt_025C_1v80 with the switching activity of the logic bench's power workload. The clock gates are the library's dlclkp_1, and all 384 order register bits are clocked through the write clock gate, so the register draws nothing between writes. Each analog pin carries the gate capacitance that it drives (SAMPLE 468 fF, an UP line 6.9 fF). doc/logic_flow.md gives the settings and constraints.
+sar_logic (sar_ctrl, order_reg, unit_map and four clock gates) goes through the stock OpenROAD flow on sky130_fd_sc_hd by one script, `flow/run_flow.sh` (`make flow`). The flow repairs the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners together, and the script then times the routed block at each corner on its own with a 5 % derate and extracted parasitics, and takes its power at tt_025C_1v80 with the switching activity of the logic bench's power workload. The clock gates are the library's dlclkp_1, and all 384 order register bits are clocked through the write clock gate, so the register draws nothing between writes. Each analog pin carries the gate capacitance that it drives (SAMPLE 468 fF, an UP line 6.9 fF). SAR logic through the OpenROAD flow gives the settings and constraints.
 
 | Figure | Value |
 |---|---|
@@ -264,6 +271,6 @@ sar_logic (sar_ctrl, order_reg, unit_map and four clock gates) goes through the 
 | logic_power_uw at tt | 19.3 uW |
 | size | 296.5 um square, 4,943 cells with 505 registers, 4 clock gates and 1,144 tap cells |
 
-These are from the routed layout with extracted parasitics, in the CI run on commit 23963a9. The flow takes about 6 minutes of wall time and 10.3 CPU-minutes on two cores.
+These are from the routed layout with extracted parasitics, in the CI run on commit 23963a9. The CI run on commit 256427a gave the same violations, slacks and power. The flow takes about 6 minutes of wall time and 10.3 CPU-minutes on two cores.
 
 Note that the UP lines reach their pins up to 7.1 ns after the falling edge at the slow corner, so the constraint is the DAC's 60 ns settling limit rather than the 5 ns that the timing plan gives the logic. At the fast corner SAMPLE falls about 30 ps before the earliest UP line rises, and the unit driver's own break-before-make margin (about 100 ps) has not been simulated with SAMPLE's wiring across the 128 drivers.

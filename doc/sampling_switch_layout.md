@@ -68,6 +68,18 @@ Note that 63 fF of the wiring figure lies between cap_top and cap_bottom. Magic'
 
 top_switch (`layout/top_switch.tcl`) is one row of the PDK's generated devices, each in its own guard ring, with metal2 tracks above and below it. The row holds, from west to east, the NMOS of the TOPEN inverter, the switch pair (nfet_01v8_lvt and pfet_01v8_lvt, W = 1 um, L = 0.5 um) and the inverter's PMOS. TOP and VCM run on two tracks over the pair, and every port is labelled on metal2 at the west edge. Its area is 102.4 um² (top_switch.area_um2 in `signoff run signoff/sampling_switch.toml --only drc,lvs,pex`), and the extraction gives TOP 2.2 fF of wiring, 1.1 fF of it to VCM.
 
+## Extracted figures in the CI run
+
+The CI run on commit 256427a gave these figures with both switches drawn and extracted.
+
+| Figure | Value |
+|---|---|
+| bootstrap_switch.area_um2, bootstrap_switch.wiring_fF | 1873 um², 207.2 fF |
+| top_switch.area_um2, top_switch.wiring_fF | 102 um², 12.2 fF |
+| sampling_nyquist in `signoff/sampling_switch.toml`, worst of tt, ss_hot and ff_cold | 0.067 LSB at ff_cold (limit 0.25 LSB) |
+| sampling_nyquist in `signoff/sortdac.toml`, worst of five corners | 0.071 LSB at ff_cold |
+| sampling_error in `signoff/sortdac.toml`, worst of five corners | 0.062 LSB at ff_cold |
+
 ## Checks
 
 `signoff run signoff/sampling_switch.toml` runs Magic's and KLayout's DRC, the LVS match, the extraction and sampling_nyquist at the three corners of the configuration. While you draw, `signoff extract signoff/sampling_switch.toml CELL` runs the match and writes `build/extracted/CELL.spice` in seconds, and `--only drc,lvs,pex` skips the bench. The bootstrapped switch's script prints each Magic DRC error with its rule and place in um.
