@@ -6,6 +6,7 @@ module sar_ctrl (
     input  logic       EN,
     input  logic [1:0] ROT_MODE,
     input  logic       CMP,
+    input  logic       MEAS,
     input  logic       order_ok,
     output logic       SAMPLE,
     output logic       TOP,
@@ -15,7 +16,10 @@ module sar_ctrl (
     output logic       hold,
     output logic [9:0] trial_code,
     output logic [1:0] rotation,
-    output logic       use_written_order
+    output logic       use_written_order,
+    output logic       meas_frame,
+    output logic       exchange,
+    output logic [2:0] dither_step
 );
 
     localparam logic [15:0] LFSR_SEED = 16'hACE1;
@@ -35,6 +39,7 @@ module sar_ctrl (
     logic [15:0] lfsr;
     logic [15:0] next_lfsr;
     logic [3:0]  bit_index;
+    logic [3:0]  meas_count;
 
     // Count the frame on rising edges
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -134,7 +139,8 @@ module sar_ctrl (
         endcase
     end
 
-    // Clock the frame registers once a frame
+    // Clock the frame registers once a frame; MEAS is taken here, so a frame
+    // is wholly a conversion or wholly a measurement
     // Run this clock during reset too, as in the order register
     assign frame_edge = !RST_N || (EN && (!running || frame_cycle == 4'd14));
 
@@ -151,17 +157,29 @@ module sar_ctrl (
             descending        <= 1'b0;
             lfsr              <= LFSR_SEED;
             use_written_order <= 1'b0;
+            meas_frame        <= 1'b0;
+            meas_count        <= 4'd0;
         end else if (!running) begin
             rotation          <= 2'd0;
             descending        <= 1'b0;
             use_written_order <= order_ok;
+            meas_frame        <= MEAS;
+            meas_count        <= 4'd0;
         end else begin
             DOUT              <= trial_code;
             rotation          <= next_rotation;
             descending        <= next_descending;
             lfsr              <= next_lfsr;
             use_written_order <= order_ok;
+            meas_frame        <= MEAS;
+            // Count the completed frames of a run of measurement frames
+            meas_count        <= (meas_frame && MEAS) ? meas_count + 4'd1 : 4'd0;
         end
     end
+
+    // Measurement frames alternate A and B (positions 0 and 62 exchanged in
+    // B) and step the dither once every A and B pair, eight steps a cycle
+    assign exchange    = meas_frame && meas_count[0];
+    assign dither_step = meas_frame ? meas_count[3:1] : 3'd0;
 
 endmodule

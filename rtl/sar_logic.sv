@@ -9,12 +9,15 @@ module sar_logic (
     input  logic [5:0]  ORD_ADDR,
     input  logic [5:0]  ORD_WDATA,
     input  logic        CMP,
+    input  logic        MEAS,
     output logic        SAMPLE,
     output logic        TOP,
     output logic        CMPCLK,
     output logic [63:0] UP_P,
     output logic [63:0] UP_N,
     output logic [15:0] TAP,
+    output logic [3:0]  DTH_S,
+    output logic [1:0]  DTH_M,
     output logic [9:0]  DOUT,
     output logic        DVALID,
     output logic [5:0]  ORD_RDATA,
@@ -26,6 +29,9 @@ module sar_logic (
     logic [9:0]       trial_code;
     logic [1:0]       rotation;
     logic             use_written_order;
+    logic             meas_frame;
+    logic             exchange;
+    logic [2:0]       dither_step;
 
     sar_ctrl ctrl (
         .CLK               (CLK),
@@ -33,6 +39,7 @@ module sar_logic (
         .EN                (EN),
         .ROT_MODE          (ROT_MODE),
         .CMP               (CMP),
+        .MEAS              (MEAS),
         .order_ok          (ORD_OK),
         .SAMPLE            (SAMPLE),
         .TOP               (TOP),
@@ -42,7 +49,10 @@ module sar_logic (
         .hold              (hold),
         .trial_code        (trial_code),
         .rotation          (rotation),
-        .use_written_order (use_written_order)
+        .use_written_order (use_written_order),
+        .meas_frame        (meas_frame),
+        .exchange          (exchange),
+        .dither_step       (dither_step)
     );
 
     order_reg order (
@@ -63,9 +73,14 @@ module sar_logic (
         .rotation          (rotation),
         .hold              (hold),
         .trial_code        (trial_code),
+        .meas_frame        (meas_frame),
+        .exchange          (exchange),
+        .dither_step       (dither_step),
         .UP_P              (UP_P),
         .UP_N              (UP_N),
-        .TAP               (TAP)
+        .TAP               (TAP),
+        .DTH_S             (DTH_S),
+        .DTH_M             (DTH_M)
     );
 
 endmodule
