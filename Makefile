@@ -40,7 +40,7 @@ PYTHON_EXE ?= python3
 
 # Each drawn leaf has its own Magic script, layout/CELL.tcl, which prints its
 # progress on lines that begin with its name.
-LAYOUT_CELLS := cdac_array top_switch comparator_bias sr_latch strongarm preamp bootstrap_switch
+LAYOUT_CELLS := cdac_array top_switch comparator_bias bias_decap sr_latch strongarm preamp bootstrap_switch
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
@@ -55,7 +55,7 @@ build/layout/%.gds: layout/%.tcl
 	@grep '^$*:' build/layout/$*.log
 	@test -s $@
 
-COMPARATOR_LEAVES := preamp comparator_bias strongarm sr_latch
+COMPARATOR_LEAVES := preamp comparator_bias bias_decap strongarm sr_latch
 SWITCH_LEAVES := bootstrap_switch top_switch
 
 layout-png: layout

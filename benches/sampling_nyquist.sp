@@ -12,6 +12,7 @@ Sampling error with an input near fs/2
 .include build/netlist/tap_mux.spice
 .include build/netlist/preamp.spice
 .include build/netlist/comparator_bias.spice
+.include build/netlist/bias_decap.spice
 .include build/netlist/strongarm.spice
 .include build/netlist/sr_latch.spice
 .include build/netlist/ref_decap.spice

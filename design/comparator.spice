@@ -2,6 +2,7 @@
 
 .subckt comparator INP INN CLK EN CMP VDD VSS
 xbias EN NBIAS VDD VSS comparator_bias
+xdecap NBIAS VSS bias_decap
 xpre INP INN PREP PREN NBIAS VDD VSS preamp
 xarm PREP PREN CLK ARMP ARMN VDD VSS strongarm
 xhold ARMN ARMP CMP VDD VSS sr_latch
