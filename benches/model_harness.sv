@@ -14,6 +14,8 @@ module model_harness;
     localparam int  TRIAL_EDGE = SAMPLE_EDGE + 1;
     localparam int  FRAME_EDGES = 16;
     localparam int  MAX_FRAMES = 1 << 20;
+    localparam int  REFERENCE_SLOT = 62;
+    localparam int  ORDER_WAIT_EDGES = 80;
 
     logic        CLK = 1'b0;
     logic        RST_N = 1'b1;
@@ -22,6 +24,7 @@ module model_harness;
     logic        ORD_WE = 1'b0;
     logic [5:0]  ORD_ADDR = 6'd0;
     logic [5:0]  ORD_WDATA = 6'd0;
+    logic        MEAS = 1'b0;
     real         VIN_P = 0.75;
     real         VIN_N = 0.75;
     logic        SAMPLE;
@@ -31,6 +34,8 @@ module model_harness;
     logic [63:0] UP_P;
     logic [63:0] UP_N;
     logic [15:0] TAP;
+    logic [3:0]  DTH_S;
+    logic [1:0]  DTH_M;
     logic [9:0]  DOUT;
     logic        DVALID;
     logic [5:0]  ORD_RDATA;
@@ -49,18 +54,20 @@ module model_harness;
     int         codes_handle;
     int         edge_count = 0;
     int         codes_written = 0;
+    string      record_file = "";
+    string      slots_file = "";
+    int         frames_per_slot = 0;
+    bit         measuring = 1'b0;
+    int         measured_slot [$];
 
     // Read the order and the input of every frame
-    initial begin
+    task automatic read_conversion();
         int    handle;
         int    slot;
         int    value;
         real   level;
         string line;
 
-        for (int u = 0; u < 64; u++) position[u] = 6'(u);
-        void'($value$plusargs("order=%s", order_file));
-        void'($value$plusargs("rot_mode=%d", rot_mode));
         if (!$value$plusargs("inputs=%s", inputs_file)) $fatal(1, "harness: no +inputs file");
         if (!$value$plusargs("codes=%s", codes_file)) $fatal(1, "harness: no +codes file");
 
@@ -96,21 +103,23 @@ module model_harness;
         if (codes_handle == 0) $fatal(1, "harness: can't write %s", codes_file);
         $display("harness: %0d frames, ROT_MODE %0d, %s order", input_level.size(), rot_mode,
                  write_order ? "written" : "fixed");
+    endtask
+
+    // Choose between a conversion run and a measurement
+    initial begin
+        for (int u = 0; u < 64; u++) position[u] = 6'(u);
+        void'($value$plusargs("order=%s", order_file));
+        void'($value$plusargs("rot_mode=%d", rot_mode));
+        measuring = $value$plusargs("measure=%s", record_file);
+        if (measuring) measure();
+        else read_conversion();
     end
 
     always #(HALF_PERIOD) CLK = ~CLK;
 
     // Drive the host side on rising edges, as the transistor bench's host does
-    always @(posedge CLK) begin
-        int now;
+    task automatic convert(input int now);
         int frame;
-
-        edge_count++;
-        now = edge_count;
-
-        // Reset the logic
-        if (now == RESET_EDGE) RST_N <= 1'b0;
-        if (now == RELEASE_EDGE) RST_N <= 1'b1;
 
         // Write the order and read it back
         if (write_order && now >= WRITE_EDGE && now < READ_EDGE) begin
@@ -155,6 +164,107 @@ module model_harness;
         end
         if (now > SAMPLE_EDGE + FRAME_EDGES * (input_level.size() + 2))
             $fatal(1, "harness: only %0d of %0d codes after %0d edges", codes_written, input_level.size(), now);
+    endtask
+
+    // Reset the logic, then run the host
+    always @(posedge CLK) begin
+        edge_count++;
+        if (edge_count == RESET_EDGE) RST_N <= 1'b0;
+        if (edge_count == RELEASE_EDGE) RST_N <= 1'b1;
+        if (!measuring) convert(edge_count);
     end
+
+    // Measure the slots as the host does
+    // Each slot is written at position 0 against the reference slot at 62, from the fixed order.
+    // The host drives and reads on falling edges, so the logic takes every change at the next rising edge.
+    task automatic measure();
+        int    handle;
+        int    slot;
+        int    code_count;
+        int    waited;
+        int    target;
+        string line;
+
+        if (!$value$plusargs("slots=%s", slots_file)) $fatal(1, "harness: no +slots file");
+        if (!$value$plusargs("frames_per_slot=%d", frames_per_slot)) $fatal(1, "harness: no +frames_per_slot");
+        if (frames_per_slot < 16 || frames_per_slot % 16 != 0 || frames_per_slot > MAX_FRAMES)
+            $fatal(1, "harness: %0d frames a slot, expected a multiple of 16 up to %0d", frames_per_slot, MAX_FRAMES);
+
+        // Read the slots to measure
+        handle = $fopen(slots_file, "r");
+        if (handle == 0) $fatal(1, "harness: can't open %s", slots_file);
+        while (!$feof(handle)) begin
+            line = "";
+            void'($fgets(line, handle));
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            if ($sscanf(line, "%d", slot) != 1 || slot < 0 || slot > 63 || slot == REFERENCE_SLOT)
+                $fatal(1, "harness: unreadable slot line: %s", line);
+            measured_slot.push_back(slot);
+        end
+        $fclose(handle);
+        if (measured_slot.size() == 0) $fatal(1, "harness: no slot to measure in %s", slots_file);
+
+        codes_handle = $fopen(record_file, "w");
+        if (codes_handle == 0) $fatal(1, "harness: can't write %s", record_file);
+        $fdisplay(codes_handle, "# slot code, model measurement, %0d frames a slot", frames_per_slot);
+        $display("harness: measuring %0d slots, %0d frames a slot", measured_slot.size(), frames_per_slot);
+
+        // Let the reset pass with EN low
+        repeat (RELEASE_EDGE + 2) @(negedge CLK);
+
+        foreach (measured_slot[i]) begin
+            slot = measured_slot[i];
+
+            // Write the entries that differ from the wanted order
+            waited = 0;
+            for (int u = 0; u < 64; u++) begin
+                target = (u == slot) ? 0 : (u == 0) ? slot : u;
+                if (position[u] == 6'(target)) continue;
+                @(negedge CLK);
+                ORD_WE    = 1'b1;
+                ORD_ADDR  = 6'(u);
+                ORD_WDATA = 6'(target);
+                position[u] = 6'(target);
+                waited++;
+            end
+            if (waited > 0) begin
+                @(negedge CLK);
+                ORD_WE = 1'b0;
+            end
+
+            // Wait for the permutation check
+            waited = 0;
+            do begin
+                @(negedge CLK);
+                waited++;
+                if (waited > ORDER_WAIT_EDGES) $fatal(1, "harness: ORD_OK still low for slot %0d", slot);
+            end while (!ORD_OK);
+
+            // Take the codes with both inputs at the common mode
+            VIN_P = vcm;
+            VIN_N = vcm;
+            EN   = 1'b1;
+            MEAS = 1'b1;
+            code_count = 0;
+            waited = 0;
+            while (code_count < frames_per_slot) begin
+                @(negedge CLK);
+                waited++;
+                if (waited > FRAME_EDGES * (frames_per_slot + 2))
+                    $fatal(1, "harness: slot %0d gave %0d of %0d codes", slot, code_count, frames_per_slot);
+                if (DVALID) begin
+                    $fdisplay(codes_handle, "%0d %0d", slot, DOUT);
+                    code_count++;
+                end
+            end
+            EN   = 1'b0;
+            MEAS = 1'b0;
+            @(negedge CLK);
+        end
+
+        $fclose(codes_handle);
+        $display("harness: wrote %0d frames", measured_slot.size() * frames_per_slot);
+        $finish;
+    endtask
 
 endmodule

@@ -13,6 +13,7 @@ import spectrum  # noqa: E402
 
 POINTS = 8192
 AMPLITUDE_DBFS = -1.0
+FRAMES_PER_SLOT = 4096
 
 # Input just below fs/2, where the sampling path is worst
 TARGET_HZ = 99.9e3
@@ -31,21 +32,31 @@ def main():
         parameters_file = workdir / "model_params.txt"
         parameters = model_run.block_parameters(parameters_file, input_hz, workdir)
 
-        # Sort the measured units
-        order = model_run.build_order(parameters, workdir)
+        # Sort the slots as the converter measures them
+        print(f"model_sndr: slot measurement, {FRAMES_PER_SLOT} frames a slot", flush=True)
+        record = model_run.measure(parameters_file, model_run.MEASURED_SLOTS, FRAMES_PER_SLOT, workdir, seed)
+        orders = {"sine": model_run.order_from_record(record, workdir),
+                  "exact": model_run.build_order(parameters, workdir),
+                  "fixed": None}
 
-        # Convert the sine
+        # Convert the sine in each order
         print(f"model_sndr: {POINTS} points, {cycles} cycles, ROT_MODE {model_run.RECOMMENDED_ROT_MODE}", flush=True)
         levels = model_run.sine_levels(POINTS, cycles, AMPLITUDE_DBFS, parameters[("vref", 0)])
-        codes = model_run.run(levels, workdir, parameters_file, order, model_run.RECOMMENDED_ROT_MODE, seed, "sine")
-        figures = spectrum.sine_metrics(codes, cycles)
+        figures = {}
+        for name, order in orders.items():
+            mode = 0 if order is None else model_run.RECOMMENDED_ROT_MODE
+            codes = model_run.run(levels, workdir, parameters_file, order, mode, seed, name)
+            figures[name] = spectrum.sine_metrics(codes, cycles)
     except (model_run.ModelError, spectrum.SpectrumError, OSError) as error:
         print(f"model_sndr: error: {error}", file=sys.stderr)
         return 2
 
-    print(f"sndr_db = {figures['sndr_db']:.3f}")
-    print(f"sfdr_db = {figures['sfdr_db']:.3f}")
-    print(f"enob = {figures['enob']:.3f}")
+    measured = figures["sine"]
+    print(f"sndr_db = {measured['sndr_db']:.3f}")
+    print(f"sfdr_db = {measured['sfdr_db']:.3f}")
+    print(f"enob = {measured['enob']:.3f}")
+    print(f"sndr_exact_order_db = {figures['exact']['sndr_db']:.3f}")
+    print(f"sndr_fixed_order_db = {figures['fixed']['sndr_db']:.3f}")
     return 0
 
 

@@ -24,8 +24,9 @@ def summary(values):
     return statistics.mean(values), statistics.stdev(values)
 
 
-def run_seed(parameters, sigma, seed, workdir, cycles, levels):
-    """SNDR and SFDR of one unit draw, fixed order and sorted order in every ROT_MODE."""
+def run_seed(parameters, sigma, seed, workdir, cycles, levels, measure_frames=0):
+    """SNDR and SFDR of one unit draw, fixed order and sorted order in every ROT_MODE, and with measure_frames
+    the order that the model measures for itself."""
     drawn = model_run.with_unit_sigma(parameters, sigma, seed)
     parameters_file = workdir / "drawn_params.txt"
     model_run.write_parameters(parameters_file, drawn, [f"unit sigma {sigma:g}, seed {seed}"])
@@ -37,6 +38,14 @@ def run_seed(parameters, sigma, seed, workdir, cycles, levels):
     for mode in ROT_MODES:
         codes = model_run.run(levels, workdir, parameters_file, order, mode, seed, f"sorted_rot{mode}")
         results[f"rot{mode}"] = spectrum.sine_metrics(codes, cycles)
+
+    # Sort by the converter's own measurement
+    if measure_frames:
+        record = model_run.measure(parameters_file, model_run.MEASURED_SLOTS, measure_frames, workdir, seed)
+        measured = model_run.order_from_record(record, workdir)
+        mode = model_run.RECOMMENDED_ROT_MODE
+        codes = model_run.run(levels, workdir, parameters_file, measured, mode, seed, "measured")
+        results["measured"] = spectrum.sine_metrics(codes, cycles)
     return results
 
 
@@ -45,6 +54,9 @@ def main(argv=None):
     parser.add_argument("--sigmas", default="1.0", help="unit sigmas in percent, comma-separated")
     parser.add_argument("--seeds", type=int, default=200)
     parser.add_argument("--table", help="write one row a sigma and order to this CSV file")
+    parser.add_argument("--measure-seeds", type=int, default=0,
+                        help="unit sets of the last sigma that also sort by a measurement on the model")
+    parser.add_argument("--measure-frames", type=int, default=640, help="frames a slot of that measurement")
     args = parser.parse_args(argv)
     sigmas = [float(value) / 100 for value in args.sigmas.split(",")]
 
@@ -64,7 +76,9 @@ def main(argv=None):
             # Run every seed in both orders
             runs = []
             for seed in range(1, args.seeds + 1):
-                runs.append(run_seed(parameters, sigma, seed, workdir, cycles, levels))
+                measuring = sigma == sigmas[-1] and seed <= args.measure_seeds
+                runs.append(run_seed(parameters, sigma, seed, workdir, cycles, levels,
+                                     args.measure_frames if measuring else 0))
                 if seed % 50 == 0:
                     print(f"model_sorting: sigma {100 * sigma:g} %, {seed} of {args.seeds} seeds", flush=True)
 
@@ -83,6 +97,19 @@ def main(argv=None):
                     print(f"sfdr_std_ratio_rot{mode} = {sfdr[1] / fixed_sfdr[1]:.4f}")
                     if mode == model_run.RECOMMENDED_ROT_MODE:
                         recommended = (sfdr[0] - fixed_sfdr[0], sfdr[1] / fixed_sfdr[1])
+
+            # Compare the measured order with the exact one on the same unit sets
+            measured = [run for run in runs if "measured" in run]
+            if measured:
+                mode = f"rot{model_run.RECOMMENDED_ROT_MODE}"
+                exact_gain = statistics.mean(run[mode]["sfdr_db"] - run["fixed"]["sfdr_db"] for run in measured)
+                measured_gain = statistics.mean(run["measured"]["sfdr_db"] - run["fixed"]["sfdr_db"]
+                                                for run in measured)
+                print(f"model_sorting: sigma {100 * sigma:g} %, {len(measured)} unit sets sorted by a measurement "
+                      f"of {args.measure_frames} frames a slot: SFDR gain {measured_gain:.2f} dB, "
+                      f"{exact_gain:.2f} dB from exact values", flush=True)
+                print(f"sfdr_gain_db_measured = {measured_gain:.3f}")
+                print(f"self_sort_gain = {measured_gain / exact_gain:.4f}")
     except (model_run.ModelError, spectrum.SpectrumError, OSError) as error:
         print(f"model_sorting: error: {error}", file=sys.stderr)
         return 2

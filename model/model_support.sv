@@ -63,4 +63,10 @@ package model_support;
         return $sqrt(-2.0 * $ln(uniform(first))) * $cos(6.283185307179586 * uniform(second));
     endfunction
 
+    // Part of a settling step still left after some time
+    function automatic real decayed(input real residual, input real elapsed_ns, input real tau_ns);
+        if (tau_ns <= 0.0) return 0.0;
+        return residual * $exp(-elapsed_ns / tau_ns);
+    endfunction
+
 endpackage

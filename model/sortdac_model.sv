@@ -10,6 +10,7 @@ module sortdac_model (
     input  logic        ORD_WE,
     input  logic [5:0]  ORD_ADDR,
     input  logic [5:0]  ORD_WDATA,
+    input  logic        MEAS,
     input  real         VIN_P,
     input  real         VIN_N,
     output logic        SAMPLE,
@@ -19,6 +20,8 @@ module sortdac_model (
     output logic [63:0] UP_P,
     output logic [63:0] UP_N,
     output logic [15:0] TAP,
+    output logic [3:0]  DTH_S,
+    output logic [1:0]  DTH_M,
     output logic [9:0]  DOUT,
     output logic        DVALID,
     output logic [5:0]  ORD_RDATA,
@@ -29,11 +32,13 @@ module sortdac_model (
     real sampled_n;
     real charge_noise_p;
     real charge_noise_n;
-    real top_start_p;
     real top_target_p;
+    real fast_residual_p;
+    real slow_residual_p;
     real changed_p_ns;
-    real top_start_n;
     real top_target_n;
+    real fast_residual_n;
+    real slow_residual_n;
     real changed_n_ns;
 
     sar_logic dut (
@@ -45,12 +50,15 @@ module sortdac_model (
         .ORD_ADDR  (ORD_ADDR),
         .ORD_WDATA (ORD_WDATA),
         .CMP       (CMP),
+        .MEAS      (MEAS),
         .SAMPLE    (SAMPLE),
         .TOP       (TOP),
         .CMPCLK    (CMPCLK),
         .UP_P      (UP_P),
         .UP_N      (UP_N),
         .TAP       (TAP),
+        .DTH_S     (DTH_S),
+        .DTH_M     (DTH_M),
         .DOUT      (DOUT),
         .DVALID    (DVALID),
         .ORD_RDATA (ORD_RDATA),
@@ -68,38 +76,46 @@ module sortdac_model (
     );
 
     cdac_model #(.N_SIDE(1'b0)) cdac_p (
-        .SAMPLE       (SAMPLE),
-        .TOP          (TOP),
-        .UP           (UP_P),
-        .TAP          (TAP),
-        .sampled      (sampled_p),
-        .charge_noise (charge_noise_p),
-        .top_start    (top_start_p),
-        .top_target   (top_target_p),
-        .changed_ns   (changed_p_ns)
+        .SAMPLE        (SAMPLE),
+        .TOP           (TOP),
+        .UP            (UP_P),
+        .TAP           (TAP),
+        .DTH_S         (DTH_S),
+        .DTH_M         (DTH_M),
+        .sampled       (sampled_p),
+        .charge_noise  (charge_noise_p),
+        .top_target    (top_target_p),
+        .fast_residual (fast_residual_p),
+        .slow_residual (slow_residual_p),
+        .changed_ns    (changed_p_ns)
     );
 
     cdac_model #(.N_SIDE(1'b1)) cdac_n (
-        .SAMPLE       (SAMPLE),
-        .TOP          (TOP),
-        .UP           (UP_N),
-        .TAP          (TAP),
-        .sampled      (sampled_n),
-        .charge_noise (charge_noise_n),
-        .top_start    (top_start_n),
-        .top_target   (top_target_n),
-        .changed_ns   (changed_n_ns)
+        .SAMPLE        (SAMPLE),
+        .TOP           (TOP),
+        .UP            (UP_N),
+        .TAP           (TAP),
+        .DTH_S         (4'b0001),
+        .DTH_M         (2'b01),
+        .sampled       (sampled_n),
+        .charge_noise  (charge_noise_n),
+        .top_target    (top_target_n),
+        .fast_residual (fast_residual_n),
+        .slow_residual (slow_residual_n),
+        .changed_ns    (changed_n_ns)
     );
 
     comparator_model comparator (
-        .CMPCLK       (CMPCLK),
-        .top_start_p  (top_start_p),
-        .top_target_p (top_target_p),
-        .changed_p_ns (changed_p_ns),
-        .top_start_n  (top_start_n),
-        .top_target_n (top_target_n),
-        .changed_n_ns (changed_n_ns),
-        .CMP          (CMP)
+        .CMPCLK          (CMPCLK),
+        .top_target_p    (top_target_p),
+        .fast_residual_p (fast_residual_p),
+        .slow_residual_p (slow_residual_p),
+        .changed_p_ns    (changed_p_ns),
+        .top_target_n    (top_target_n),
+        .fast_residual_n (fast_residual_n),
+        .slow_residual_n (slow_residual_n),
+        .changed_n_ns    (changed_n_ns),
+        .CMP             (CMP)
     );
 
 endmodule

@@ -119,16 +119,20 @@ def test_bad_plans_fail(frequency, count):
         block_params.plan_frames(frequency, count)
 
 
-def test_schedule_ends_with_the_half_scale_step():
-    frames = block_params.plan_frames(99560, 4)
-    _, segments, reads, step, stop = block_params.schedule(frames)
+def test_schedule_ends_with_the_step_and_the_dither():
+    frames = block_params.plan_frames(99560, 7)
+    _, segments, reads, step, settled, stop = block_params.schedule(frames)
     for name in block_params.group_names():
-        assert segments[f"up_p_{name}"][-1] == (step, stop, True)
-        assert segments[f"up_n_{name}"][-1] == (step, stop, False)
-    # units 0 to 31 up on both sides before the step
-    before = {control: parts[-2][2] for control, parts in segments.items()}
+        assert (step, settled, True) in segments[f"up_p_{name}"]
+        assert (step, settled, False) in segments[f"up_n_{name}"]
+    # units 0 to 31 up on both sides before the step, dither parked
+    before = {control: parts[-5][2] for control, parts in segments.items()}
     assert before["up_p_u32"] and before["up_n_u32"]
-    assert sum(before.values()) == 2
+    assert {control for control, high in before.items() if high} == {"up_p_u32", "up_n_u32", "dth_s0", "dth_m0"}
+    # the small capacitor and the MIM unit each leave tap 8 once, in that order
+    assert block_params.high_intervals(segments["dth_s3"]) == [(settled + 100, settled + 200)]
+    assert block_params.high_intervals(segments["dth_m1"]) == [(settled + 200, stop)]
+    assert [name for name, _, _ in reads[-3:]] == ["dither_parked", "dither_small", "dither_mim"]
     # every frame opens the top switch at its instant
     topen = block_params.high_intervals(segments["TOPEN"])
     for k in range(frames.count):
@@ -171,27 +175,28 @@ def first_time(level, tau_ns, tail_mv, final=1.3):
 
 @pytest.mark.parametrize("tau", [1.5, 3.0])
 def test_single_pole_settling(tau):
-    found, step, settled, tail = block_params.parse_settling(waveform(tau), 100.0, 399.0)
+    found, slow_tau, slow_fraction, step, settled, tail = block_params.parse_settling(waveform(tau), 100.0, 399.0)
     print(f"tau {tau} ns read as {found:.4f} ns, within 0.5 LSB after {settled:.2f} ns")
     assert found == pytest.approx(tau, rel=0.01)
+    assert (slow_tau, slow_fraction) == (0.0, 0.0)
     assert step == pytest.approx(1.3, rel=1e-6)
     assert settled == pytest.approx(tau * math.log(1024), rel=0.01)
     assert tail <= 0.5
 
 
-def test_reference_tail_stays_out_of_the_slope():
-    # A 2.2 mV tail (0.87 LSB of a 1.3 V step) crosses the lower level again. The slope is read where the error
-    # first falls through both levels, so it follows the sum of the two terms there, and a tail of the other
-    # sign makes it steeper than the driver's own pole.
-    tau, tail_mv, lsb = 1.5, 2.2, 1.3 / 512
-    expected = (first_time(0.5 * lsb, tau, tail_mv) - first_time(2 * lsb, tau, tail_mv)) / math.log(4)
-    found, _, settled, tail = block_params.parse_settling(waveform(tau, tail_mv=tail_mv), 100.0, 399.0)
-    print(f"driver {tau} ns with a slow tail: tau {found:.3f} ns (expected {expected:.3f}), "
-          f"settled {settled:.1f} ns, tail {tail:.3f} LSB")
-    assert found == pytest.approx(expected, rel=0.01)
-    assert found < tau
+@pytest.mark.parametrize("tail_mv", [2.2, -3.0])
+def test_slow_tail_is_fitted_apart(tail_mv):
+    # A tail of the other sign (positive tail_mv) crosses the lower level again. One of the same sign, as the
+    # circuit shows, holds the error above 0.5 LSB for longer.
+    tau = 1.5
+    found, slow_tau, slow_fraction, _, settled, tail = block_params.parse_settling(
+        waveform(tau, tail_mv=tail_mv), 100.0, 399.0)
+    print(f"driver {tau} ns with a {tail_mv} mV tail of 30 ns: tau {found:.3f} ns, slow {slow_tau:.2f} ns "
+          f"and {slow_fraction:.6f} of the step, settled {settled:.1f} ns, tail {tail:.3f} LSB")
+    assert found == pytest.approx(tau, rel=0.02)
+    assert slow_tau == pytest.approx(30.0, rel=0.01)
+    assert slow_fraction == pytest.approx(-tail_mv * 1e-3 / 1.3, rel=0.01)
     assert settled > 15
-    assert 0.5 < tail < 0.87
 
 
 def test_settling_failures():
@@ -237,29 +242,35 @@ def sampling_log(plan, frames, lag_ns, residuals_lsb, unit_v=0.02, vref=1.4998):
     return "\n".join(lines) + "\n"
 
 
-def orthogonal(values, slopes):
-    scale = sum(v * s for v, s in zip(values, slopes)) / sum(s * s for s in slopes)
-    return [v - scale * s for v, s in zip(values, slopes)]
-
-
 def test_known_sampling_error():
-    frames = block_params.plan_frames(99560, 4)
+    frames = block_params.plan_frames(99560, 7)
     plan = block_params.trials(frames)
-    slopes = [frames.slope(frames.instant_ns(k)) for k in range(frames.count)]
-    residuals = orthogonal([0.03, -0.05, 0.02, 0.06], slopes)
-    expected = math.sqrt(sum(r * r for r in residuals) / len(residuals))
-    rms, found, lag = block_params.parse_sampling(sampling_log(plan, frames, 4.0, residuals), plan)
-    print(f"residuals {[round(r, 4) for r in found]} LSB, rms {rms:.4f} LSB, lag {lag:.3f} ns")
+    powers = [0.11, -0.04, 0.03, 0.02]
+    residuals = [sum(c * (frames.differential(frames.instant_ns(k)) / 1.5) ** i for i, c in enumerate(powers))
+                 for k in range(frames.count)]
+    found, lag, left, rms, span = block_params.parse_sampling(sampling_log(plan, frames, 4.0, residuals), plan)
+    print(f"error {[round(c, 4) for c in found]} LSB by power, lag {lag:.3f} ns, rms left {rms:.2e} LSB")
     assert lag == pytest.approx(4.0, abs=1e-3)
-    assert found == pytest.approx(residuals, abs=1e-6)
-    assert rms == pytest.approx(expected, rel=1e-4)
+    assert found == pytest.approx(powers, abs=1e-3)
+    assert rms < 1e-4 and max(abs(value) for value in left) < 1e-4
+    assert span[0] < 0 < span[1]
 
 
 def test_lag_alone_leaves_no_error():
+    frames = block_params.plan_frames(99560, 7)
+    plan = block_params.trials(frames)
+    found, lag, _, rms, _ = block_params.parse_sampling(sampling_log(plan, frames, -2.5, [0.0] * 7), plan)
+    assert lag == pytest.approx(-2.5, abs=1e-3)
+    assert max(abs(value) for value in found) < 1e-4
+    assert rms < 1e-5
+
+
+def test_few_frames_take_offset_and_lag_only():
     frames = block_params.plan_frames(99560, 4)
     plan = block_params.trials(frames)
-    rms, _, lag = block_params.parse_sampling(sampling_log(plan, frames, -2.5, [0.0] * 4), plan)
-    assert lag == pytest.approx(-2.5, abs=1e-3)
+    found, lag, _, rms, _ = block_params.parse_sampling(sampling_log(plan, frames, 1.0, [0.2] * 4), plan)
+    assert found == pytest.approx([0.2, 0.0, 0.0, 0.0], abs=1e-4)
+    assert lag == pytest.approx(1.0, abs=1e-3)
     assert rms < 1e-5
 
 
@@ -325,7 +336,8 @@ def test_parameter_file_format(tmp_path):
         "temp_c": -20.0, "vref": 1.4998, "vcm": 0.7499, "ctop": {"P": 257.1, "N": 257.3},
         "units": {"P": [0.0141] * 64, "N": [0.0142] * 64}, "lsb": {"P": 0.0143, "N": 0.0144},
         "taps": [1.4998 * tap / 16 for tap in range(17)], "noise_uv": 129.4, "offset_mv": -1.29,
-        "tau_ns": 2.4, "sampling_lsb": 0.0034, "frequency_hz": 99560.0,
+        "tau_ns": 2.4, "slow_tau_ns": 31.0, "slow_fraction": 0.0038, "dither": (0.0032, 0.011),
+        "sampling_poly": [0.1, -0.004, 0.005, 0.01], "sampling_range": (-1.27, 1.28), "frequency_hz": 99560.0,
     }
     path = tmp_path / "params.txt"
     block_params.write_params(path, values, ["corner ss_cold, sample seed 3"])
@@ -339,6 +351,35 @@ def test_parameter_file_format(tmp_path):
     assert rows["ctop_n"][0] == 257.3 and rows["lsb_n"][0] == 0.0144
     assert rows["comparator_offset_mv"][0] == -1.29
     assert rows["sampling_frequency_hz"][0] == 99560
+    assert rows["sampling_poly_lsb"] == {0: 0.1, 1: -0.004, 2: 0.005, 3: 0.01}
+    assert rows["dither_small_p"][0] == 0.0032 and rows["dither_mim_n"][0] == 0
     assert set(rows) == {"temp_c", "vref", "vcm", "ctop_p", "ctop_n", "unit_p", "unit_n", "lsb_p", "lsb_n", "tap",
-                         "comparator_noise_uv", "comparator_offset_mv", "settling_tau_ns", "sampling_error_lsb",
+                         "dither_small_p", "dither_mim_p", "dither_small_n", "dither_mim_n",
+                         "comparator_noise_uv", "comparator_offset_mv", "settling_tau_ns", "settling_slow_tau_ns",
+                         "settling_slow_fraction", "sampling_poly_lsb", "sampling_low_v", "sampling_high_v",
                          "sampling_frequency_hz"}
+
+
+# Top plate and dither
+
+def test_circuit_scale_from_the_step():
+    values = {"vref": 1.5, "units": {"P": [0.0125] * 32 + [0.0126] * 32, "N": [0.0124] * 32 + [0.0125] * 32}}
+    predicted = 1.5 * (32 * 0.0126 + 32 * 0.0124)
+    assert block_params.circuit_scale(values, predicted / 1.1) == pytest.approx(1.1, rel=1e-9)
+    with pytest.raises(BlockError, match="far from"):
+        block_params.circuit_scale(values, predicted / 3)
+
+
+def test_dither_ratios_from_their_steps():
+    taps = [1.5 * tap / 16 for tap in range(17)]
+    found = {"dither_parked": "0.2", "dither_small": f"{0.2 + 0.003 * 3 * 1.5 / 16:.12e}",
+             "dither_mim": f"{0.2 + 0.011 * 1.5 / 16:.12e}"}
+    small, mim = block_params.parse_dither(found, taps)
+    assert small == pytest.approx(0.003, rel=1e-6) and mim == pytest.approx(0.011, rel=1e-6)
+    # a step of the wrong sign, a small capacitor above the unit, and a missing read
+    with pytest.raises(BlockError, match="dither ratios"):
+        block_params.parse_dither(found | {"dither_small": "0.199"}, taps)
+    with pytest.raises(BlockError, match="dither ratios"):
+        block_params.parse_dither(found | {"dither_small": f"{0.2 + 0.02 * 3 * 1.5 / 16:.12e}"}, taps)
+    with pytest.raises(BlockError, match="dither_mim"):
+        block_params.parse_dither({k: v for k, v in found.items() if k != "dither_mim"}, taps)

@@ -46,6 +46,23 @@ MAX_STEP_NS = 20.0
 SETTLE_UPPER_LSB = 2.0
 SETTLE_LOWER_LSB = 0.5
 
+# Slow settling tail, fitted where the drivers' own step has long gone and the tail still stands clear of the
+# simulator's noise floor
+SLOW_START_NS = 30.0
+SLOW_FLOOR_LSB = 0.01
+SLOW_POINTS = 3
+
+# A tail that decays faster than this is still the drivers' own pole
+SLOW_SHORTEST_NS = 10.0
+
+# Dither states read after the half-scale step: small capacitor on tap 11, then the MIM unit on tap 9
+DITHER_NS = 100.0
+DITHER_CONTROLS = ["dth_s0", "dth_s1", "dth_s2", "dth_s3", "dth_m0", "dth_m1"]
+DITHER_PARKED = {"dth_s0", "dth_m0"}
+
+# Sampling error polynomial: terms in (input / VREF), at most this degree, two frames left over for the residual
+SAMPLING_TERMS = 4
+
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
@@ -348,12 +365,13 @@ def schedule(frames):
     """Level segments (start, end, high) of every control, the reads as (name, node, time) and the step time."""
     plan = trials(frames)
     controls = ["SAMPLE", "TOPEN"] + [f"up_{side}_{name}" for side in SIDES for name in group_names()]
+    controls += DITHER_CONTROLS
     segments = {control: [] for control in controls}
     reads = []
 
     def hold(start, end, levels, topen):
         for control in controls:
-            segments[control].append((start, end, levels.get(control, False)))
+            segments[control].append((start, end, levels.get(control, control in DITHER_PARKED)))
         segments["TOPEN"][-1] = (start, end, topen)
 
     # Track, hold one trial, then one more P unit
@@ -416,9 +434,18 @@ def schedule(frames):
     hold(time, time + SETTLE_HOLD_NS, before, False)
     time += SETTLE_HOLD_NS
     step = time
-    hold(time, time + SETTLE_RUN_NS, {f"up_p_{name}": True for name in names}, False)
+    stepped = {f"up_p_{name}": True for name in names}
+    hold(time, time + SETTLE_RUN_NS, stepped, False)
     time += SETTLE_RUN_NS
-    return plan, segments, reads, step, time
+    settled = time
+
+    # Step the P plate's dither from its parked state, one capacitor at a time
+    for name, selects in [("parked", {}), ("small", {"dth_s0": False, "dth_s3": True}),
+                          ("mim", {"dth_m0": False, "dth_m1": True})]:
+        hold(time, time + DITHER_NS, stepped | selects, False)
+        time += DITHER_NS
+        reads.append((f"dither_{name}", "diff", time - READ_EARLY_NS))
+    return plan, segments, reads, step, settled, time
 
 
 def high_intervals(segments):
@@ -435,8 +462,8 @@ def high_intervals(segments):
 
 
 def sampling_path_deck(header, netlist, frames):
-    """The deck, the trial plan and the times in ns of the half-scale step and of the end of the run."""
-    plan, segments, reads, step, stop = schedule(frames)
+    """The deck, the trial plan and the times in ns of the half-scale step and of the end of its run."""
+    plan, segments, reads, step, settled, stop = schedule(frames)
     phase_at_zero = (frames.first_phase_deg
                      - 360 * frames.frequency_hz * frames.instant_ns(0) * 1e-9) % 360
     amplitude = sampling_deck.AMPLITUDE
@@ -475,7 +502,10 @@ def sampling_path_deck(header, netlist, frames):
         "xbootp VINP BUSP SAMPLE BOOTP VDD 0 bootstrap_switch",
         "xbootn VINN BUSN SAMPLE BOOTN VDD 0 bootstrap_switch",
         "xtopp TOPP T8 TOPEN VDD 0 top_switch",
-        "xtopn TOPN T8 TOPEN VDD 0 top_switch",
+        "xtopn TOPN T8 TOPEN VDD 0 top_switch", "",
+        "* dither cells, the N one parked on tap 8",
+        "xditherp TOPP T8 T9 T10 T11 dth_s0 dth_s1 dth_s2 dth_s3 dth_m0 dth_m1 VDD 0 dither",
+        "xdithern TOPN T8 T9 T10 T11 selon seloff seloff seloff selon seloff VDD 0 dither",
     ]
     for side in SIDES:
         upper = side.upper()
@@ -504,7 +534,7 @@ def sampling_path_deck(header, netlist, frames):
     for name, _, _ in reads:
         lines += [f"let {name} = m_{name}", f"print {name}"]
     lines += ["wrdata settling.txt diff", ".endc", ".end", ""]
-    return plan, "\n".join(lines), step + EDGE_NS / 2, stop
+    return plan, "\n".join(lines), step + EDGE_NS / 2, settled
 
 
 def read_waveform(text):
@@ -540,8 +570,39 @@ def crossing(a, b, level):
     return t0 + (t1 - t0) * (level - d0) / (d1 - d0)
 
 
+def slow_tail(error, step_ns, initial):
+    """Slow term of the settling as (time constant in ns, fraction of the step). The fraction is positive when
+    the tail has the sign of the error just after the step. ln|error| is fitted on the points from SLOW_START_NS
+    until the tail falls under SLOW_FLOOR_LSB. A tail that never stands above the floor there, or that decays
+    within SLOW_SHORTEST_NS, gives (0, 0)."""
+    lsb = abs(initial) / 512
+    window = []
+    for time, value in error:
+        if time - step_ns < SLOW_START_NS:
+            continue
+        if abs(value) < SLOW_FLOOR_LSB * lsb:
+            break
+        window.append((time - step_ns, value))
+    if len(window) < SLOW_POINTS:
+        return 0.0, 0.0
+    if len({value > 0 for _, value in window}) != 1:
+        raise BlockError("the settling tail changes sign after the drivers have settled")
+    count = len(window)
+    mean_time = sum(time for time, _ in window) / count
+    mean_log = sum(math.log(abs(value)) for _, value in window) / count
+    slope = (sum((time - mean_time) * (math.log(abs(value)) - mean_log) for time, value in window)
+             / sum((time - mean_time) ** 2 for time, _ in window))
+    if not slope < 0:
+        raise BlockError(f"the settling tail grows (slope {slope} per ns)")
+    if -1 / slope < SLOW_SHORTEST_NS:
+        return 0.0, 0.0
+    amplitude = math.copysign(math.exp(mean_log - slope * mean_time), window[0][1])
+    return -1 / slope, amplitude / initial
+
+
 def parse_settling(text, step_ns, stop_ns):
-    """Driver time constant in ns, from the slope of ln|error| between two levels of the half-scale step.
+    """Driver time constant in ns, from the slope of ln|error| between two levels of the half-scale step, once
+    the slow tail is taken off, and the slow tail's time constant and fraction of the step.
 
     The reference recovers more slowly after the step, and its tail can cross the lower level again. The
     lower level is therefore taken at its first crossing after the last crossing of the upper one. Also
@@ -555,8 +616,13 @@ def parse_settling(text, step_ns, stop_ns):
         raise BlockError(f"the half-scale step moved the top plates by {step} V")
     lsb = step / 512
     upper, lower = SETTLE_UPPER_LSB * lsb, SETTLE_LOWER_LSB * lsb
-    error = [(time, abs(value - final)) for time, value in points if step_ns <= time <= stop_ns]
+    signed = [(time, value - final) for time, value in points if step_ns <= time <= stop_ns]
+    slow_tau, slow_fraction = slow_tail(signed, step_ns, before - final)
 
+    def slow(time):
+        return 0.0 if slow_tau <= 0 else slow_fraction * (before - final) * math.exp(-(time - step_ns) / slow_tau)
+
+    error = [(time, abs(value - slow(time))) for time, value in signed]
     above = [i for i, (_, value) in enumerate(error[:-1]) if value >= upper]
     if not above or error[0][1] < upper:
         raise BlockError("the error after the step never reaches the upper level")
@@ -567,12 +633,13 @@ def parse_settling(text, step_ns, stop_ns):
     if lower_index is None:
         raise BlockError(f"the error never falls below {SETTLE_LOWER_LSB} LSB after the step")
     lower_at = crossing(error[lower_index], error[lower_index + 1], lower)
-    settled_index = max(i for i in range(len(error) - 1) if error[i][1] >= lower)
-    settled_at = crossing(error[settled_index], error[settled_index + 1], lower)
-    tail = max(value for time, value in error if time >= lower_at)
+    total = [(time, abs(value)) for time, value in signed]
+    settled_index = max(i for i in range(len(total) - 1) if total[i][1] >= lower)
+    settled_at = crossing(total[settled_index], total[settled_index + 1], lower)
+    tail = max(value for time, value in total if time >= lower_at)
 
     tau = (lower_at - upper_at) / math.log(SETTLE_UPPER_LSB / SETTLE_LOWER_LSB)
-    return tau, step, settled_at - step_ns, tail / lsb
+    return tau, slow_tau, slow_fraction, step, settled_at - step_ns, tail / lsb
 
 
 def group_weights(found, side):
@@ -592,12 +659,41 @@ def group_weights(found, side):
     return weights
 
 
+def least_squares(rows, targets):
+    """Coefficients that fit the rows to the targets, by the normal equations."""
+    size = len(rows[0])
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    vector = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if abs(matrix[pivot][column]) < 1e-12 * max(1.0, max(abs(value) for value in matrix[column])):
+            raise BlockError("the sampling frames cannot separate the error's terms")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        vector[column], vector[pivot] = vector[pivot], vector[column]
+        for row in range(column + 1, size):
+            factor = matrix[row][column] / matrix[column][column]
+            matrix[row] = [a - factor * b for a, b in zip(matrix[row], matrix[column])]
+            vector[row] -= factor * vector[column]
+    solution = [0.0] * size
+    for row in range(size - 1, -1, -1):
+        solution[row] = (vector[row] - sum(matrix[row][j] * solution[j] for j in range(row + 1, size))) / matrix[row][row]
+    return solution
+
+
+def sampling_degree(count):
+    """Highest power of the input that the frames can carry, with two frames left over."""
+    return max(0, min(SAMPLING_TERMS - 1, count - 4))
+
+
 def parse_sampling(text, plan):
-    """Residual of each frame in LSB after the linear lag is removed, the lag in ns, and their rms."""
+    """Sampling error of the frames, fitted as a polynomial of the input together with the lag.
+
+    Returns the polynomial's coefficients in LSB of (input / VREF) to the power of their index, the lag in ns,
+    the residual of each frame in LSB, the rms residual and the range of the frames' inputs in V."""
     found = read_figures(text)
     weights = {side: group_weights(found, side) for side in SIDES}
     totals = {side: sum(weights[side].values()) for side in SIDES}
-    errors, slopes = [], []
+    errors, slopes, inputs = [], [], []
     for frame, (_, up_p, up_n) in enumerate(plan):
         first = take(found, f"first_{frame}")
         second = take(found, f"second_{frame}")
@@ -610,14 +706,47 @@ def parse_sampling(text, plan):
         down = sum(weights["n"][name] for name in sampling_deck.binary_groups(up_n))
         held = take(found, f"vref_{frame}") * ((up + fraction * weights["p"]["u1b"]) / totals["p"]
                                               - down / totals["n"])
-        errors.append(held - take(found, f"source_{frame}"))
+        source = take(found, f"source_{frame}")
+        errors.append((held - source) / LSB_V)
+        inputs.append(source)
         slopes.append((take(found, f"after_{frame}") - take(found, f"before_{frame}")) / 2e-9)
-    if not plan:
-        raise BlockError("no frames")
-    lag = -sum(e * s for e, s in zip(errors, slopes)) / sum(s * s for s in slopes)
-    residuals = [(e + lag * s) / LSB_V for e, s in zip(errors, slopes)]
+    if len(plan) < 2:
+        raise BlockError(f"{len(plan)} frames cannot separate lag from offset")
+
+    # Fit the lag and the powers of the input together
+    degree = sampling_degree(len(plan))
+    rows = [[slope / LSB_V * 1e-9] + [(value / VREF) ** power for power in range(degree + 1)]
+            for slope, value in zip(slopes, inputs)]
+    solution = least_squares(rows, errors)
+    lag_ns = -solution[0]
+    coefficients = solution[1:] + [0.0] * (SAMPLING_TERMS - 1 - degree)
+    residuals = [error - sum(c * r for c, r in zip(solution, row)) for error, row in zip(errors, rows)]
     rms = math.sqrt(sum(r * r for r in residuals) / len(residuals))
-    return rms, residuals, lag * 1e9
+    return coefficients, lag_ns, residuals, rms, (min(inputs), max(inputs))
+
+
+# Top-plate capacitance and dither
+
+def circuit_scale(values, step_v):
+    """Top-plate capacitance of the circuit over that of the array alone, from the half-scale step.
+
+    The step raises units 32 to 63 on P and lowers units 0 to 31 on N. Charge sharing on the array alone
+    misses the comparator, the top switches and the dither cells on the plates, so the step comes out short."""
+    units = values["units"]
+    predicted = values["vref"] * (sum(units["P"][32:]) + sum(units["N"][:32]))
+    if not 0.5 < predicted / step_v < 2:
+        raise BlockError(f"the half-scale step of {step_v} V is far from the {predicted} V that the units give")
+    return predicted / step_v
+
+
+def parse_dither(found, taps):
+    """Ratios to the top plate of the P plate's small dither capacitor and MIM unit, from their steps."""
+    parked = take(found, "dither_parked")
+    small = (take(found, "dither_small") - parked) / (taps[11] - taps[8])
+    mim = (take(found, "dither_mim") - parked) / (taps[9] - taps[8])
+    if not (0 < small < mim):
+        raise BlockError(f"dither ratios read {small} (small) and {mim} (MIM unit)")
+    return small, mim
 
 
 # Parameter file
@@ -634,12 +763,25 @@ def write_params(path, values, notes):
     for side in "PN":
         lines += [f"unit_{side.lower()} {u} {ratio:.9e}" for u, ratio in enumerate(values["units"][side])]
     lines += [f"lsb_{side.lower()} 0 {values['lsb'][side]:.9e}" for side in "PN"]
+    # The N plate's cell is parked for good, so it only adds to that plate's capacitance.
+    lines += [
+        f"dither_small_p 0 {values['dither'][0]:.9e}",
+        f"dither_mim_p 0 {values['dither'][1]:.9e}",
+        "dither_small_n 0 0",
+        "dither_mim_n 0 0",
+    ]
     lines += [f"tap {tap} {voltage:.9f}" for tap, voltage in enumerate(values["taps"])]
     lines += [
         f"comparator_noise_uv 0 {values['noise_uv']:.6g}",
         f"comparator_offset_mv 0 {values['offset_mv']:.6g}",
         f"settling_tau_ns 0 {values['tau_ns']:.6g}",
-        f"sampling_error_lsb 0 {values['sampling_lsb']:.6g}",
+        f"settling_slow_tau_ns 0 {values['slow_tau_ns']:.6g}",
+        f"settling_slow_fraction 0 {values['slow_fraction']:.6g}",
+    ]
+    lines += [f"sampling_poly_lsb {power} {value:.6g}" for power, value in enumerate(values["sampling_poly"])]
+    lines += [
+        f"sampling_low_v 0 {values['sampling_range'][0]:.6g}",
+        f"sampling_high_v 0 {values['sampling_range'][1]:.6g}",
         f"sampling_frequency_hz 0 {values['frequency_hz']:.9g}",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -650,7 +792,7 @@ def main(argv=None):
                                                  "model's parameter file.")
     parser.add_argument("--input-hz", type=float, required=True, help="input frequency of the model run")
     parser.add_argument("--out", required=True, help="parameter file to write")
-    parser.add_argument("--frames", type=int, default=4, help="frames of the sampling run")
+    parser.add_argument("--frames", type=int, default=7, help="frames of the sampling run")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/block_params"))
@@ -696,8 +838,16 @@ def main(argv=None):
         (workdir / "settling.txt").unlink(missing_ok=True)
         log = timed("sampling_path", lambda: run_spice("sampling_path", deck, workdir))
         waveform = (workdir / "settling.txt").read_text()
-        values["tau_ns"], step_v, settle_ns, tail_lsb = parse_settling(waveform, step_ns, stop_ns)
-        values["sampling_lsb"], residuals, lag_ns = parse_sampling(log, plan)
+        values["tau_ns"], values["slow_tau_ns"], values["slow_fraction"], step_v, settle_ns, tail_lsb = \
+            parse_settling(waveform, step_ns, stop_ns)
+        values["sampling_poly"], lag_ns, residuals, residual_rms, values["sampling_range"] = parse_sampling(log, plan)
+        values["dither"] = parse_dither(read_figures(log), values["taps"])
+
+        # Refer every ratio to the circuit's top plate
+        scale = circuit_scale(values, step_v)
+        values["ctop"] = {side: value * scale for side, value in values["ctop"].items()}
+        values["units"] = {side: [ratio / scale for ratio in ratios] for side, ratios in values["units"].items()}
+        values["lsb"] = {side: ratio / scale for side, ratio in values["lsb"].items()}
     except (BlockError, measure_units.MeasureError, OSError) as error:
         print(f"block_params: error: {error}", file=sys.stderr)
         return 2
@@ -710,9 +860,15 @@ def main(argv=None):
         "CPU seconds: " + ", ".join(f"{part} {value:.1f}" for part, value in seconds.items()) + f", total {total:.1f}",
         f"LSB units {lsb_ff['P']:.4f} fF (P) and {lsb_ff['N']:.4f} fF (N), measured by charge sharing",
         f"half-scale step {step_v:.4f} V at the top plates, within 0.5 LSB {settle_ns:.2f} ns after the edge, "
-        f"reference tail up to {tail_lsb:.3f} LSB after the driver settles",
+        f"tail up to {tail_lsb:.3f} LSB after the drivers settle, slow part {values['slow_fraction']:.5f} of the "
+        f"step with {values['slow_tau_ns']:.2f} ns",
+        f"top plates {scale:.4f} times the array's own capacitance (comparator, top switches, dither cells), "
+        f"from the half-scale step",
+        f"dither ratios {values['dither'][0]:.6f} (small capacitor) and {values['dither'][1]:.6f} (MIM unit), "
+        f"{values['dither'][0] * values['ctop']['P']:.4f} fF and {values['dither'][1] * values['ctop']['P']:.4f} fF",
         f"sampling: {frames.count} frames {frames.period_ns:g} ns apart from {frames.first_phase_deg:.1f} degrees, "
-        f"lag {lag_ns:.4f} ns, residuals " + " ".join(f"{value:+.4f}" for value in residuals) + " LSB",
+        f"lag {lag_ns:.4f} ns, error " + " ".join(f"{value:+.4f}" for value in values["sampling_poly"])
+        + " LSB by power of the input, residuals " + " ".join(f"{value:+.4f}" for value in residuals) + " LSB",
     ]
     write_params(args.out, values, notes)
     for note in notes[1:]:
@@ -720,7 +876,9 @@ def main(argv=None):
     print(f"block_params: wrote {args.out}")
     print(f"cpu_s = {total:.1f}")
     print(f"settling_tau_ns = {values['tau_ns']:.4g}")
-    print(f"sampling_error_lsb = {values['sampling_lsb']:.4g}")
+    print(f"settling_slow_tau_ns = {values['slow_tau_ns']:.4g}")
+    print(f"sampling_residual_lsb = {residual_rms:.4g}")
+    print(f"top_scale = {scale:.4f}")
     print(f"comparator_offset_mv = {values['offset_mv']:.4g}")
     print(f"comparator_noise_uv = {values['noise_uv']:.4g}")
     return 0

@@ -13,6 +13,8 @@ SAMPLE_RATE_HZ = 200e3
 FULL_SCALE_CODES = 1024
 SLOTS = 64
 LSB_V = 3.0 / 1024
+REFERENCE_SLOT = 62
+MEASURED_SLOTS = [slot for slot in range(SLOTS) if slot != REFERENCE_SLOT]
 
 # Rotation that the benches and the datasheet use, chosen by the model_sorting bench
 RECOMMENDED_ROT_MODE = 2
@@ -139,3 +141,71 @@ def run(levels, workdir, parameters=None, order=None, rot_mode=2, seed=1, name="
     if len(values) != len(levels):
         raise ModelError(f"model run {name} wrote {len(values)} codes for {len(levels)} inputs")
     return values
+
+
+def measure(parameters, slots, frames_per_slot, workdir, seed=1, name="measure"):
+    """Record of a slot measurement on the model, as the host takes it: path of a file of 'slot code' lines."""
+    if not HARNESS.is_file():
+        raise ModelError(f"no model at {HARNESS}; run make model")
+    slots = list(slots)
+    if not slots or any(not 0 <= slot < SLOTS or slot == REFERENCE_SLOT for slot in slots):
+        raise ModelError(f"slots to measure must lie in 0 to {SLOTS - 1} without {REFERENCE_SLOT}: {slots}")
+    if frames_per_slot < 16 or frames_per_slot % 16:
+        raise ModelError(f"{frames_per_slot} frames a slot is not a positive multiple of 16")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    slot_list = workdir / f"{name}_slots.txt"
+    record = workdir / f"{name}_record.txt"
+    slot_list.write_text("".join(f"{slot}\n" for slot in slots))
+    command = [str(HARNESS), f"+measure={record}", f"+slots={slot_list}", f"+frames_per_slot={frames_per_slot}",
+               f"+model_seed={seed}"]
+    if parameters is not None:
+        command.append(f"+model_params={Path(parameters).resolve()}")
+    result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    if result.returncode != 0 or not record.is_file():
+        raise ModelError(f"model measurement {name} failed ({result.returncode}): "
+                         f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    lines = [line for line in record.read_text().splitlines() if line and not line.startswith("#")]
+    if len(lines) != len(slots) * frames_per_slot:
+        raise ModelError(f"model measurement {name} recorded {len(lines)} frames, "
+                         f"expected {len(slots) * frames_per_slot}")
+    return record
+
+
+def order_from_record(record, workdir, name="measured_order"):
+    """Slot positions from a measurement record, by tools/measure_slots.py."""
+    order = Path(workdir) / f"{name}.txt"
+    result = subprocess.run(["python3", str(ROOT / "tools" / "measure_slots.py"), str(record), "--out", str(order)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"measure_slots failed: {result.stdout}{result.stderr}")
+    return order
+
+
+def slot_sums(parameters):
+    """True slot sums C_P + C_N of a parameter set, as ratios to the top plate."""
+    return [p + n for p, n in zip(unit_ratios(parameters, "p"), unit_ratios(parameters, "n"))]
+
+
+def rms_spread(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
+
+
+def slot_error(measured, true):
+    """Rms error of measured slot values after a least-squares gain and offset, over the rms spread of the true
+    values. The fit maps the true values onto the measured ones, and the error is read back in true units."""
+    if len(measured) != len(true) or len(true) < 3:
+        raise ModelError(f"{len(measured)} measured and {len(true)} true values")
+    count = len(true)
+    mean_true = sum(true) / count
+    mean_measured = sum(measured) / count
+    spread = sum((t - mean_true) ** 2 for t in true)
+    if not spread > 0:
+        raise ModelError("the true values do not spread")
+    gain = sum((t - mean_true) * (m - mean_measured) for t, m in zip(true, measured)) / spread
+    if not gain > 0:
+        raise ModelError(f"the measured values follow the true ones with gain {gain}")
+    offset = mean_measured - gain * mean_true
+    error = sum(((m - offset) / gain - t) ** 2 for t, m in zip(true, measured))
+    return math.sqrt(error / spread)
