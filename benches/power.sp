@@ -26,13 +26,14 @@ vrot0 ROT_MODE0 0 0
 vwrite ORD_WE 0 0
 vaddr ADDR 0 0
 vdata DATA 0 0
+vmeas MEAS 0 0
 
 * converter
 .include design/sar_logic.spice
 .include design/comparator.spice
 .include design/sortdac.spice
 xdut VINP VINN VREFP 0 CLK RST_N EN ROT_MODE1 ROT_MODE0 ORD_WE
-+ ADDR ADDR ADDR ADDR ADDR ADDR DATA DATA DATA DATA DATA DATA
++ ADDR ADDR ADDR ADDR ADDR ADDR DATA DATA DATA DATA DATA DATA MEAS
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID
 + RDATA5 RDATA4 RDATA3 RDATA2 RDATA1 RDATA0 ORD_OK VDD 0 sortdac
 

@@ -24,11 +24,15 @@ format="@spiceprefix@name @pinlist BS sky130_fd_pr__@model mult=@mult"}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=BS}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=TOP}
 C {devices/lab_pin.sym} -20 10 0 0 {name=l3 lab=VSS}
-T {0.76 fF to TOP with its floating m3 plate tied to BS: 0.14 LSB a tap step at tt, 0.136 at cap high, 0.146 at cap low. The smaller 01p8x01p8 device gives 0.155 at cap low, where the MIM falls further than it does. The m3 plate goes in the instance line because the kit symbol has no pin for it} 40 -10 0 0 0.2 0.2 {}
+T {0.76 fF to TOP with its floating m3 plate tied to BS, 0.13 LSB a tap step at tt, ss_cold and ff_hot. Its ratio to the array unit moves 3 % over the cap corners, against 6 % for the smaller 01p8x01p8 device, which reached 0.155 LSB at cap low against a bare unit. The m3 plate is named in the instance line because the kit symbol has no pin for it} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CM W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l4 lab=TOP}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l5 lab=BM}
 T {the array unit, so its tap step is half an LSB at every corner} 40 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 200 0 0 {name=CWM value=0.25f}
+C {devices/lab_pin.sym} 300 170 0 0 {name=l38 lab=TOP}
+C {devices/lab_pin.sym} 300 230 0 0 {name=l39 lab=BM}
+T {wire estimate: the unit's top-plate stub over its own plate, 0.22 to 0.28 fF in the drawn array} 340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MNS[3:0] W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l6 lab=T11,T10,T9,T8}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l7 lab=S3,S2,S1,S0}

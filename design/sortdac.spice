@@ -13,7 +13,8 @@
 + UP_N37 UP_N36 UP_N35 UP_N34 UP_N33 UP_N32 UP_N31 UP_N30 UP_N29 UP_N28 UP_N27 UP_N26 UP_N25 UP_N24
 + UP_N23 UP_N22 UP_N21 UP_N20 UP_N19 UP_N18 UP_N17 UP_N16 UP_N15 UP_N14 UP_N13 UP_N12 UP_N11 UP_N10
 + UP_N9 UP_N8 UP_N7 UP_N6 UP_N5 UP_N4 UP_N3 UP_N2 UP_N1 UP_N0 TAP15 TAP14 TAP13 TAP12 TAP11 TAP10
-+ TAP9 TAP8 TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 TAP0 CMP AVDD VSS
++ TAP9 TAP8 TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 TAP0 DTH_S3 DTH_S2 DTH_S1 DTH_S0 DTH_M1 DTH_M0 CMP
++ AVDD VSS
 
 * input switches
 xbootp VINP BUSP SAMPLE BOOTP AVDD VSS bootstrap_switch
@@ -185,6 +186,10 @@ xmuxp T15 T14 T13 T12 T11 T10 T9 VCM T7 T6 T5 T4 T3 T2 T1 VREFN TAP15 TAP14 TAP1
 xmuxn T1 T2 T3 T4 T5 T6 T7 VCM T9 T10 T11 T12 T13 T14 T15 VREFP TAP15 TAP14 TAP13 TAP12 TAP11 TAP10
 + TAP9 TAP8 TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 TAP0 BLN AVDD VSS tap_mux
 
+* top-plate dither
+xditherp TOPP VCM T9 T10 T11 DTH_S0 DTH_S1 DTH_S2 DTH_S3 DTH_M0 DTH_M1 AVDD VSS dither
+xdithern TOPN VCM T9 T10 T11 AVDD VSS VSS VSS AVDD VSS AVDD VSS dither
+
 * comparator, TOPN on the positive input so that CMP high keeps the bit
 xcmp TOPN TOPP CMPCLK EN CMP AVDD VSS comparator
 
@@ -192,24 +197,24 @@ xcmp TOPN TOPP CMPCLK EN CMP AVDD VSS comparator
 
 .subckt sortdac VINP VINN VREFP VREFN CLK RST_N EN ROT_MODE1 ROT_MODE0 ORD_WE ORD_ADDR5 ORD_ADDR4
 + ORD_ADDR3 ORD_ADDR2 ORD_ADDR1 ORD_ADDR0 ORD_WDATA5 ORD_WDATA4 ORD_WDATA3 ORD_WDATA2 ORD_WDATA1
-+ ORD_WDATA0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID ORD_RDATA5
++ ORD_WDATA0 MEAS DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID ORD_RDATA5
 + ORD_RDATA4 ORD_RDATA3 ORD_RDATA2 ORD_RDATA1 ORD_RDATA0 ORD_OK AVDD VSS
 
 * SAR logic through d_cosim
 xlogic CLK RST_N EN ROT_MODE1 ROT_MODE0 ORD_WE ORD_ADDR5 ORD_ADDR4 ORD_ADDR3 ORD_ADDR2 ORD_ADDR1
-+ ORD_ADDR0 ORD_WDATA5 ORD_WDATA4 ORD_WDATA3 ORD_WDATA2 ORD_WDATA1 ORD_WDATA0 CMP SAMPLE TOP CMPCLK
-+ UP_P63 UP_P62 UP_P61 UP_P60 UP_P59 UP_P58 UP_P57 UP_P56 UP_P55 UP_P54 UP_P53 UP_P52 UP_P51 UP_P50
-+ UP_P49 UP_P48 UP_P47 UP_P46 UP_P45 UP_P44 UP_P43 UP_P42 UP_P41 UP_P40 UP_P39 UP_P38 UP_P37 UP_P36
-+ UP_P35 UP_P34 UP_P33 UP_P32 UP_P31 UP_P30 UP_P29 UP_P28 UP_P27 UP_P26 UP_P25 UP_P24 UP_P23 UP_P22
-+ UP_P21 UP_P20 UP_P19 UP_P18 UP_P17 UP_P16 UP_P15 UP_P14 UP_P13 UP_P12 UP_P11 UP_P10 UP_P9 UP_P8
-+ UP_P7 UP_P6 UP_P5 UP_P4 UP_P3 UP_P2 UP_P1 UP_P0 UP_N63 UP_N62 UP_N61 UP_N60 UP_N59 UP_N58 UP_N57
-+ UP_N56 UP_N55 UP_N54 UP_N53 UP_N52 UP_N51 UP_N50 UP_N49 UP_N48 UP_N47 UP_N46 UP_N45 UP_N44 UP_N43
-+ UP_N42 UP_N41 UP_N40 UP_N39 UP_N38 UP_N37 UP_N36 UP_N35 UP_N34 UP_N33 UP_N32 UP_N31 UP_N30 UP_N29
-+ UP_N28 UP_N27 UP_N26 UP_N25 UP_N24 UP_N23 UP_N22 UP_N21 UP_N20 UP_N19 UP_N18 UP_N17 UP_N16 UP_N15
-+ UP_N14 UP_N13 UP_N12 UP_N11 UP_N10 UP_N9 UP_N8 UP_N7 UP_N6 UP_N5 UP_N4 UP_N3 UP_N2 UP_N1 UP_N0
-+ TAP15 TAP14 TAP13 TAP12 TAP11 TAP10 TAP9 TAP8 TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 TAP0 DOUT9 DOUT8
-+ DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID ORD_RDATA5 ORD_RDATA4 ORD_RDATA3 ORD_RDATA2
-+ ORD_RDATA1 ORD_RDATA0 ORD_OK AVDD VSS sar_logic
++ ORD_ADDR0 ORD_WDATA5 ORD_WDATA4 ORD_WDATA3 ORD_WDATA2 ORD_WDATA1 ORD_WDATA0 MEAS CMP SAMPLE TOP
++ CMPCLK UP_P63 UP_P62 UP_P61 UP_P60 UP_P59 UP_P58 UP_P57 UP_P56 UP_P55 UP_P54 UP_P53 UP_P52 UP_P51
++ UP_P50 UP_P49 UP_P48 UP_P47 UP_P46 UP_P45 UP_P44 UP_P43 UP_P42 UP_P41 UP_P40 UP_P39 UP_P38 UP_P37
++ UP_P36 UP_P35 UP_P34 UP_P33 UP_P32 UP_P31 UP_P30 UP_P29 UP_P28 UP_P27 UP_P26 UP_P25 UP_P24 UP_P23
++ UP_P22 UP_P21 UP_P20 UP_P19 UP_P18 UP_P17 UP_P16 UP_P15 UP_P14 UP_P13 UP_P12 UP_P11 UP_P10 UP_P9
++ UP_P8 UP_P7 UP_P6 UP_P5 UP_P4 UP_P3 UP_P2 UP_P1 UP_P0 UP_N63 UP_N62 UP_N61 UP_N60 UP_N59 UP_N58
++ UP_N57 UP_N56 UP_N55 UP_N54 UP_N53 UP_N52 UP_N51 UP_N50 UP_N49 UP_N48 UP_N47 UP_N46 UP_N45 UP_N44
++ UP_N43 UP_N42 UP_N41 UP_N40 UP_N39 UP_N38 UP_N37 UP_N36 UP_N35 UP_N34 UP_N33 UP_N32 UP_N31 UP_N30
++ UP_N29 UP_N28 UP_N27 UP_N26 UP_N25 UP_N24 UP_N23 UP_N22 UP_N21 UP_N20 UP_N19 UP_N18 UP_N17 UP_N16
++ UP_N15 UP_N14 UP_N13 UP_N12 UP_N11 UP_N10 UP_N9 UP_N8 UP_N7 UP_N6 UP_N5 UP_N4 UP_N3 UP_N2 UP_N1
++ UP_N0 TAP15 TAP14 TAP13 TAP12 TAP11 TAP10 TAP9 TAP8 TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 TAP0 DTH_S3
++ DTH_S2 DTH_S1 DTH_S0 DTH_M1 DTH_M0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
++ DVALID ORD_RDATA5 ORD_RDATA4 ORD_RDATA3 ORD_RDATA2 ORD_RDATA1 ORD_RDATA0 ORD_OK AVDD VSS sar_logic
 
 * analog core
 xanalog VINP VINN VREFP VREFN SAMPLE TOP CMPCLK EN UP_P63 UP_P62 UP_P61 UP_P60 UP_P59 UP_P58 UP_P57
@@ -222,6 +227,7 @@ xanalog VINP VINN VREFP VREFN SAMPLE TOP CMPCLK EN UP_P63 UP_P62 UP_P61 UP_P60 U
 + UP_N35 UP_N34 UP_N33 UP_N32 UP_N31 UP_N30 UP_N29 UP_N28 UP_N27 UP_N26 UP_N25 UP_N24 UP_N23 UP_N22
 + UP_N21 UP_N20 UP_N19 UP_N18 UP_N17 UP_N16 UP_N15 UP_N14 UP_N13 UP_N12 UP_N11 UP_N10 UP_N9 UP_N8
 + UP_N7 UP_N6 UP_N5 UP_N4 UP_N3 UP_N2 UP_N1 UP_N0 TAP15 TAP14 TAP13 TAP12 TAP11 TAP10 TAP9 TAP8 TAP7
-+ TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 TAP0 CMP AVDD VSS sortdac_analog
++ TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 TAP0 DTH_S3 DTH_S2 DTH_S1 DTH_S0 DTH_M1 DTH_M0 CMP AVDD VSS
++ sortdac_analog
 
 .ends sortdac

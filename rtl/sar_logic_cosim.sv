@@ -4,12 +4,12 @@
 // lists ports by storage size, so every output here is 17 to 32 bits wide and
 // keeps its declaration order in the generated header.
 module sar_logic_cosim (
-    input  logic [18:0] controls,
+    input  logic [19:0] controls,
     output logic [31:0] up_p_high,
     output logic [31:0] up_p_low,
     output logic [31:0] up_n_high,
     output logic [31:0] up_n_low,
-    output logic [18:0] switches,
+    output logic [24:0] switches,
     output logic [17:0] status
 );
 
@@ -17,20 +17,23 @@ module sar_logic_cosim (
     logic [63:0] up_n;
 
     sar_logic logic_core (
-        .CLK       (controls[18]),
-        .RST_N     (controls[17]),
-        .EN        (controls[16]),
-        .ROT_MODE  (controls[15:14]),
-        .ORD_WE    (controls[13]),
-        .ORD_ADDR  (controls[12:7]),
-        .ORD_WDATA (controls[6:1]),
+        .CLK       (controls[19]),
+        .RST_N     (controls[18]),
+        .EN        (controls[17]),
+        .ROT_MODE  (controls[16:15]),
+        .ORD_WE    (controls[14]),
+        .ORD_ADDR  (controls[13:8]),
+        .ORD_WDATA (controls[7:2]),
+        .MEAS      (controls[1]),
         .CMP       (controls[0]),
-        .SAMPLE    (switches[18]),
-        .TOP       (switches[17]),
-        .CMPCLK    (switches[16]),
+        .SAMPLE    (switches[24]),
+        .TOP       (switches[23]),
+        .CMPCLK    (switches[22]),
         .UP_P      (up_p),
         .UP_N      (up_n),
-        .TAP       (switches[15:0]),
+        .TAP       (switches[21:6]),
+        .DTH_S     (switches[5:2]),
+        .DTH_M     (switches[1:0]),
         .DOUT      (status[17:8]),
         .DVALID    (status[7]),
         .ORD_RDATA (status[6:1]),

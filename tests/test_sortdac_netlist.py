@@ -62,3 +62,21 @@ def test_long_cards_avoid_parameter_names():
     for card in cards(sortdac_netlist.netlist()):
         if len(card.split()) > 90:
             assert "vdd" not in card.lower().split(), card[:60]
+
+
+def test_dither_cells():
+    text = cards(sortdac_netlist.netlist())
+    driven = next(c for c in text if c.startswith("xditherp ")).split()
+    parked = next(c for c in text if c.startswith("xdithern ")).split()
+    assert driven[1:6] == ["TOPP", "VCM", "T9", "T10", "T11"]
+    assert driven[6:12] == ["DTH_S0", "DTH_S1", "DTH_S2", "DTH_S3", "DTH_M0", "DTH_M1"]
+    assert parked[1:6] == ["TOPN", "VCM", "T9", "T10", "T11"]
+    # S0 and M0 high, the rest low: both cells sit on tap 8
+    assert parked[6:12] == ["AVDD", "VSS", "VSS", "VSS", "AVDD", "VSS"]
+
+
+def test_logic_carries_meas_and_dither_selects():
+    logic = next(c for c in cards(sortdac_netlist.netlist()) if c.startswith("xlogic ")).split()
+    assert logic[logic.index("CMP") - 1] == "MEAS"
+    assert logic[logic.index("TAP0") + 1:logic.index("TAP0") + 7] == ["DTH_S3", "DTH_S2", "DTH_S1", "DTH_S0",
+                                                                      "DTH_M1", "DTH_M0"]

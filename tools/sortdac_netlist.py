@@ -13,9 +13,13 @@ def bus(name, width):
     return " ".join(f"{name}{i}" for i in reversed(range(width)))
 
 
+def dither_selects():
+    return f"{bus('DTH_S', 4)} {bus('DTH_M', 2)}"
+
+
 def analog_core():
     ports = ["VINP VINN VREFP VREFN SAMPLE TOP CMPCLK EN", bus("UP_P", SLOTS), bus("UP_N", SLOTS),
-             bus("TAP", TAPS), "CMP AVDD VSS"]
+             bus("TAP", TAPS), dither_selects(), "CMP AVDD VSS"]
     lines = [".subckt sortdac_analog " + " ".join(ports), ""]
 
     lines += ["* input switches",
@@ -57,6 +61,12 @@ def analog_core():
               f"xmuxp {p_inputs} {bus('TAP', TAPS)} BLP AVDD VSS tap_mux",
               f"xmuxn {n_inputs} {bus('TAP', TAPS)} BLN AVDD VSS tap_mux", ""]
 
+    # the P cell steps with DTH_S and DTH_M, the N cell stays on tap 8
+    dither_taps = " ".join(tap[i] for i in range(8, 12))
+    lines += ["* top-plate dither",
+              f"xditherp TOPP {dither_taps} DTH_S0 DTH_S1 DTH_S2 DTH_S3 DTH_M0 DTH_M1 AVDD VSS dither",
+              f"xdithern TOPN {dither_taps} AVDD VSS VSS VSS AVDD VSS AVDD VSS dither", ""]
+
     lines += ["* comparator, TOPN on the positive input so that CMP high keeps the bit",
               "xcmp TOPN TOPP CMPCLK EN CMP AVDD VSS comparator", "",
               ".ends sortdac_analog", ""]
@@ -64,10 +74,10 @@ def analog_core():
 
 
 def macro():
-    digital_in = f"CLK RST_N EN {bus('ROT_MODE', 2)} ORD_WE {bus('ORD_ADDR', 6)} {bus('ORD_WDATA', 6)}"
+    digital_in = f"CLK RST_N EN {bus('ROT_MODE', 2)} ORD_WE {bus('ORD_ADDR', 6)} {bus('ORD_WDATA', 6)} MEAS"
     digital_out = f"{bus('DOUT', 10)} DVALID {bus('ORD_RDATA', 6)} ORD_OK"
     switches = "SAMPLE TOP CMPCLK"
-    units = f"{bus('UP_P', SLOTS)} {bus('UP_N', SLOTS)} {bus('TAP', TAPS)}"
+    units = f"{bus('UP_P', SLOTS)} {bus('UP_N', SLOTS)} {bus('TAP', TAPS)} {dither_selects()}"
     return [
         f".subckt sortdac VINP VINN VREFP VREFN {digital_in} {digital_out} AVDD VSS", "",
         "* SAR logic through d_cosim",
