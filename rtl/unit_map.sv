@@ -57,6 +57,13 @@ module unit_map (
         return {1'b0, mapped < msb_code};
     endfunction
 
+    // Hold the thermometer's code at zero in conversion frames. Its 64
+    // comparators would otherwise toggle at every trial and add to the
+    // conversion power although the map never selects them.
+    logic [5:0] thermometer_code;
+
+    assign thermometer_code = meas_frame ? trial_code[9:4] : 6'd0;
+
     // Drive every slot from the bit of its group role, or from the
     // thermometer map in a measurement frame
     for (genvar u = 0; u < 64; u++) begin : slot
@@ -64,7 +71,7 @@ module unit_map (
         logic [1:0] weight;
 
         assign slot_position = use_written_order ? position[u] : 6'(u);
-        assign weight        = meas_frame ? slot_thermometer(slot_position, exchange, trial_code[9:4])
+        assign weight        = meas_frame ? slot_thermometer(slot_position, exchange, thermometer_code)
                                           : slot_weight(slot_position, rotation, trial_code[9:4]);
         assign UP_P[u]       = hold && !weight[1] && weight[0];
         assign UP_N[u]       = hold && !weight[1] && !weight[0];

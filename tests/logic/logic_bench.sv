@@ -17,6 +17,8 @@ module logic_bench;
     localparam int  SINE_FRAMES = 32;
     localparam int  SINE_CYCLES = 5;
     localparam real SINE_PHASE = 0.3;
+    localparam int  MEAS_CYCLE = 16;
+    localparam int  REFERENCE_SLOT = 62;
 
     // Model ports
     logic        CLK = 1'b0;
@@ -26,6 +28,7 @@ module logic_bench;
     logic        ORD_WE = 1'b0;
     logic [5:0]  ORD_ADDR = 6'd0;
     logic [5:0]  ORD_WDATA = 6'd0;
+    logic        MEAS = 1'b0;
     real         VIN_P = VCM;
     real         VIN_N = VCM;
     logic        SAMPLE;
@@ -41,6 +44,19 @@ module logic_bench;
     logic        ORD_OK;
 
     sortdac_model model (.*);
+
+    // Drive MEAS and read the dither selects at the logic itself, so the bench
+    // does not depend on which of them the model brings out to its own ports
+    logic [3:0]  DTH_S;
+    logic [1:0]  DTH_M;
+
+    assign DTH_S = model.dut.DTH_S;
+    assign DTH_M = model.dut.DTH_M;
+
+    initial begin
+        force model.dut.MEAS = MEAS;
+        force power_up.dut.MEAS = 1'b0;
+    end
 
     // Second model held in reset from time zero, so it never sees a reset edge
     logic        power_up_rst_n = 1'b0;
@@ -185,6 +201,26 @@ module logic_bench;
         end
     endtask
 
+    // Expected unit switches in a measurement frame
+    task automatic expected_thermometer(input int code, input bit written, input bit exchanged,
+                                        output logic [63:0] up_p, output logic [63:0] up_n);
+        int position;
+
+        for (int u = 0; u < 64; u++) begin
+            position = written ? order_model[u] : u;
+            if (exchanged && position == 0) position = REFERENCE_SLOT;
+            else if (exchanged && position == REFERENCE_SLOT) position = 0;
+            up_p[u] = position != 63 && position < (code >> 4);
+            up_n[u] = position != 63 && position >= (code >> 4);
+        end
+    endtask
+
+    // Expected dither selects
+    function automatic logic [5:0] expected_dither(input bit active, input int step);
+        if (!active) return {4'b0001, 2'b01};
+        return {4'(1 << (step % 4)), (step >= 4) ? 2'b10 : 2'b01};
+    endfunction
+
     // Reference model of the frame
     bit running_model;
     int cycle_model;
@@ -200,9 +236,11 @@ module logic_bench;
     int last_code;
     int rotation_trace [$];
     int fixed_order_frames;
+    bit meas_model;
+    int meas_count_model;
 
     function automatic bit any_unknown();
-        return (^{SAMPLE, TOP, CMPCLK, UP_P, UP_N, TAP, DOUT, DVALID, ORD_RDATA, ORD_OK}) === 1'bx;
+        return (^{SAMPLE, TOP, CMPCLK, UP_P, UP_N, TAP, DTH_S, DTH_M, DOUT, DVALID, ORD_RDATA, ORD_OK}) === 1'bx;
     endfunction
 
     task automatic reset_model();
@@ -219,6 +257,8 @@ module logic_bench;
         descending_model  = 0;
         written_model     = 0;
         rotation_known    = 1;
+        meas_model        = 0;
+        meas_count_model  = 0;
     endtask
 
     task automatic step_rotation(input int mode);
@@ -266,6 +306,40 @@ module logic_bench;
         end
     endtask
 
+    // Read the exchange and the dither step at the first trial of a
+    // measurement frame
+    // Trial 512 raises positions 0 to 31, so the slot written at position 0 is
+    // up on P and the slot at position 62 is not, and the other way round in a
+    // B frame.
+    string frame_trace [$];
+
+    function automatic int slot_at(input int position);
+        for (int u = 0; u < 64; u++) if ((written_model ? order_model[u] : u) == position) return u;
+        return 0;
+    endfunction
+
+    function automatic int dither_index();
+        int index;
+
+        index = -1;
+        for (int t = 0; t < 4; t++) if (DTH_S === 4'(1 << t)) index = t;
+        if (index < 0 || (DTH_M !== 2'b01 && DTH_M !== 2'b10)) return -1;
+        return index + (DTH_M === 2'b10 ? 4 : 0);
+    endfunction
+
+    task automatic observe_measurement();
+        logic first;
+        logic reference;
+        string kind;
+
+        first     = UP_P[slot_at(0)];
+        reference = UP_P[slot_at(REFERENCE_SLOT)];
+        if (first === 1'b1 && reference === 1'b0) kind = "A";
+        else if (first === 1'b0 && reference === 1'b1) kind = "B";
+        else kind = "?";
+        frame_trace.push_back($sformatf("%s%0d", kind, dither_index()));
+    endtask
+
     // Advance the model on rising edges
     always @(posedge CLK) begin
         dvalid_model = 0;
@@ -293,6 +367,8 @@ module logic_bench;
                 descending_model = 0;
                 rotation_known   = 1;
                 written_model    = ORD_OK;
+                meas_model       = MEAS;
+                meas_count_model = 0;
             end else begin
                 if (cycle_model == 14) begin
                     last_code = trial_model;
@@ -300,6 +376,8 @@ module logic_bench;
                     dvalid_model  = 1;
                     written_model = ORD_OK;
                     step_rotation(ROT_MODE);
+                    meas_count_model = (meas_model && MEAS) ? (meas_count_model + 1) % MEAS_CYCLE : 0;
+                    meas_model       = MEAS;
                 end
                 cycle_model = (cycle_model + 1) % 16;
             end
@@ -358,18 +436,34 @@ module logic_bench;
         if (CMPCLK !== 1'b0) error("CMPCLK high while CLK is low");
         if (SAMPLE !== sample_late_model)
             error($sformatf("SAMPLE %b after the fall in cycle %0d", SAMPLE, cycle_model));
-        if (running_model && cycle_model == 4) observe_rotation();
+        if (running_model && cycle_model == 4) begin
+            if (meas_model) observe_measurement();
+            else observe_rotation();
+        end
         check_switches();
     endtask
 
     task automatic check_switches();
         logic [63:0] up_p;
         logic [63:0] up_n;
+        logic [5:0]  dither;
 
         if (SAMPLE === 1'b1 && (UP_P !== 64'd0 || UP_N !== 64'd0)) error("a unit is up while SAMPLE is high");
+        dither = expected_dither(hold_model && meas_model, meas_count_model / 2);
+        if ({DTH_S, DTH_M} !== dither)
+            error($sformatf("DTH_S %b DTH_M %b, expected %b %b (hold %b, measurement %b, count %0d)",
+                            DTH_S, DTH_M, dither[5:2], dither[1:0], hold_model, meas_model, meas_count_model));
         if (!hold_model) begin
             if (UP_P !== 64'd0 || UP_N !== 64'd0) error("a unit is up outside a conversion");
             if (TAP !== 16'h0100) error($sformatf("TAP %h outside a conversion", TAP));
+            return;
+        end
+        if (meas_model) begin
+            expected_thermometer(trial_model, written_model, meas_count_model % 2, up_p, up_n);
+            if (UP_P !== up_p || UP_N !== up_n)
+                error($sformatf("thermometer switches for trial %0d differ (count %0d, written order %b)",
+                                trial_model, meas_count_model, written_model));
+            if (TAP !== 16'd1 << (trial_model % 16)) error($sformatf("TAP %h for trial %0d", TAP, trial_model));
             return;
         end
         if (!rotation_known) return;
@@ -524,6 +618,52 @@ module logic_bench;
         $display("     ROT_MODE %0d: %0d codes, %0d frames on the fixed order",
                  mode, results.size(), fixed_order_frames);
         check_rotation_trace(mode);
+    endtask
+
+    // Run measurement frames at one input and check each code
+    // The map and the dither step are checked at every edge against the
+    // reference model; a code may move by one from the dither.
+    task automatic measure(input int frames, input real volts);
+        int count;
+        bit finished;
+
+        results.delete();
+        frame_trace.delete();
+        set_input(volts);
+        MEAS = 1'b1;
+        EN   = 1'b1;
+        count = frames_done;
+        for (int i = 0; i < frames; i++) begin
+            wait_frame(count + i, finished);
+            if (!finished) break;
+        end
+        next_edge();
+        EN   = 1'b0;
+        MEAS = 1'b0;
+        cycles(2);
+
+        if (results.size() != frames) error($sformatf("%0d codes for %0d measurement frames", results.size(), frames));
+        foreach (results[i])
+            if (results[i] > expected_code(volts) + 1 || results[i] < expected_code(volts) - 1)
+                error($sformatf("measurement frame %0d gave code %0d at %.6f V, expected %0d within 1",
+                                i, results[i], volts, expected_code(volts)));
+    endtask
+
+    // Compare the observed frames with A, B, A, B, ... from a given count
+    task automatic check_frame_trace(input int first_count);
+        string shown;
+        string expected;
+        int    count;
+
+        shown = "";
+        foreach (frame_trace[i]) begin
+            count    = (first_count + i) % MEAS_CYCLE;
+            expected = $sformatf("%s%0d", (count % 2) ? "B" : "A", count / 2);
+            if (frame_trace[i] != expected)
+                error($sformatf("measurement frame %0d seen as %s, expected %s", i, frame_trace[i], expected));
+            if (i < 2 * MEAS_CYCLE) shown = {shown, " ", frame_trace[i]};
+        end
+        $display("     %0d measurement frames, exchange and dither step:%s", frame_trace.size(), shown);
     endtask
 
     // Test orders and inputs
@@ -802,6 +942,137 @@ module logic_bench;
         read_back(identity_order);
         frame_inputs = '{centre(411)};
         convert(0);
+        end_case();
+
+        // Measure three slots as the host does, each moved to position 0 from
+        // the fixed order with slot 62 left at position 62
+        start_case("measurement frames on the host's order");
+        begin
+            int               host_slots [3] = '{0, 5, 63};
+            int               slot;
+            logic [63:0][5:0] host_order;
+
+            ROT_MODE = 2'd2;
+            foreach (host_slots[i]) begin
+                slot = host_slots[i];
+                host_order = identity_order;
+                host_order[slot] = 6'd0;
+                host_order[0] = 6'(slot);
+                if (slot != 0) begin
+                    write_entry(slot, 0);
+                    write_entry(0, slot);
+                end
+                cycles(SCAN_LATENCY + 1);
+                if (ORD_OK !== 1) error($sformatf("ORD_OK low after moving slot %0d to position 0", slot));
+                measure(2 * MEAS_CYCLE, centre(512));
+                check_frame_trace(0);
+                if (ORD_OK !== 1) error("ORD_OK dropped after measurement frames");
+                if (written_model !== 1) error("written order not in use");
+                read_back(host_order);
+                if (slot == 5) begin
+                    measure(MEAS_CYCLE, centre(37));
+                    measure(MEAS_CYCLE, centre(990));
+                end
+                if (slot != 0) begin
+                    write_entry(slot, slot);
+                    write_entry(0, 0);
+                end
+            end
+        end
+        end_case();
+
+        start_case("MEAS toggled inside a frame");
+        begin
+            int count;
+            bit finished;
+
+            write_order(sorted_order, 64);
+            cycles(SCAN_LATENCY + 1);
+            ROT_MODE = 2'd1;
+            results.delete();
+            frame_trace.delete();
+            set_input(centre(300));
+            EN = 1'b1;
+            count = frames_done;
+            cycles(8);
+            MEAS = 1'b1;
+            for (int i = 0; i < 3; i++) wait_frame(count + i, finished);
+            cycles(8);
+            MEAS = 1'b0;
+            for (int i = 3; i < 6; i++) wait_frame(count + i, finished);
+            next_edge();
+            EN = 1'b0;
+            cycles(2);
+
+            if (results.size() != 6) error($sformatf("%0d codes from 6 frames", results.size()));
+            else begin
+                foreach (results[i]) begin
+                    if ((i == 0 || i >= 4) && results[i] != 300)
+                        error($sformatf("conversion frame %0d gave code %0d, expected 300", i, results[i]));
+                    if (i >= 1 && i <= 3 && (results[i] < 299 || results[i] > 301))
+                        error($sformatf("measurement frame %0d gave code %0d, expected 300 within 1", i, results[i]));
+                end
+            end
+            if (frame_trace.size() != 3) error($sformatf("%0d measurement frames, expected 3", frame_trace.size()));
+            check_frame_trace(0);
+        end
+        end_case();
+
+        start_case("EN falling inside a measurement frame");
+        begin
+            int count;
+            bit finished;
+
+            frame_trace.delete();
+            set_input(centre(512));
+            MEAS = 1'b1;
+            EN = 1'b1;
+            count = frames_done;
+            for (int i = 0; i < 3; i++) wait_frame(count + i, finished);
+            cycles(8);
+            EN = 1'b0;
+            cycles(4);
+            check_frame_trace(0);
+            if (frame_trace.size() != 4) error($sformatf("%0d measurement frames begun, expected 4", frame_trace.size()));
+            measure(MEAS_CYCLE, centre(512));
+            check_frame_trace(0);
+        end
+        end_case();
+
+        start_case("reset inside a measurement frame");
+        begin
+            int count;
+            bit finished;
+
+            set_input(centre(512));
+            MEAS = 1'b1;
+            EN = 1'b1;
+            count = frames_done;
+            for (int i = 0; i < 5; i++) wait_frame(count + i, finished);
+            cycles(7);
+            #40;
+            RST_N = 1'b0;
+            EN = 1'b0;
+            #1;
+            reset_model();
+            if (any_unknown()) error("unknown output in reset");
+            if (UP_P !== 0 || UP_N !== 0 || TAP !== 16'h0100 || DTH_S !== 4'b0001 || DTH_M !== 2'b01)
+                error($sformatf("switches not parked in reset (TAP %h DTH_S %b DTH_M %b)", TAP, DTH_S, DTH_M));
+            cycles(2);
+            RST_N = 1'b1;
+            cycles(2);
+            read_back(identity_order);
+            measure(MEAS_CYCLE, centre(700));
+            check_frame_trace(0);
+        end
+        end_case();
+
+        start_case("conversion after measurement frames");
+        write_order(sorted_order, 64);
+        cycles(SCAN_LATENCY + 1);
+        frame_inputs = known_inputs;
+        convert(2);
+        if (written_model !== 1) error("written order not in use");
         end_case();
 
         finish();
