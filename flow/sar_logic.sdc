@@ -17,7 +17,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drivers
-set host_inputs [get_ports {RST_N EN ROT_MODE[*] ORD_WE ORD_ADDR[*] ORD_WDATA[*]}]
+set host_inputs [get_ports {RST_N EN MEAS ROT_MODE[*] ORD_WE ORD_ADDR[*] ORD_WDATA[*]}]
 set host_outputs [get_ports {DOUT[*] DVALID ORD_RDATA[*] ORD_OK}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $host_inputs
@@ -38,6 +38,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports CMP]
 #   TAP: two tap muxes (lvt nfet, pfet and nfet 0.42/0.15): 4.0 fF
 #   CMPCLK: the StrongARM's clock inverter, pfet 0.84/0.15, nfet
 #     0.42/0.15: 1.8 fF
+#   DTH_S, DTH_M: one switch of the P plate's dither cell, taken as a
+#     transmission gate and the inverter for its complement, all minimum
+#     devices (nfet 0.42/0.15 twice, pfet 0.42/0.15): 2.0 fF. The N plate's
+#     cell is tied off.
 # Wiring to the analog blocks is not counted. The host's inputs are taken as
 # 10 fF.
 set_load 0.0069 [get_ports {UP_P[*] UP_N[*]}]
@@ -45,6 +49,7 @@ set_load 0.468 [get_ports SAMPLE]
 set_load 0.0119 [get_ports TOP]
 set_load 0.0040 [get_ports {TAP[*]}]
 set_load 0.0018 [get_ports CMPCLK]
+set_load 0.0020 [get_ports {DTH_S[*] DTH_M[*]}]
 set_load 0.010 $host_outputs
 
 # Host ports
@@ -70,7 +75,7 @@ set_input_delay -clock CMPCLK -min 0 [get_ports CMP]
 # leaves the limit before the comparator's rising edge, and TOP opens the top
 # plates well before SAMPLE falls. Both edges are references for every port,
 # and the nearer next edge binds.
-set analog_outputs [get_ports {UP_P[*] UP_N[*] TAP[*] SAMPLE TOP}]
+set analog_outputs [get_ports {UP_P[*] UP_N[*] TAP[*] DTH_S[*] DTH_M[*] SAMPLE TOP}]
 set_output_delay -clock CLK -max 60 $analog_outputs
 set_output_delay -clock CLK -min 0 $analog_outputs
 set_output_delay -clock CLK -clock_fall -max 60 -add_delay $analog_outputs

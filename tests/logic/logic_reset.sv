@@ -5,7 +5,7 @@
 module logic_reset;
 
     localparam real HALF_PERIOD = 156.25;
-    localparam int  OUTPUT_BITS = 165;
+    localparam int  OUTPUT_BITS = 171;
     localparam int  RESET_CYCLES = 5;
     localparam int  WATCHDOG_CYCLES = 400;
 
@@ -19,12 +19,15 @@ module logic_reset;
     logic [5:0]  ORD_ADDR = 6'd0;
     logic [5:0]  ORD_WDATA = 6'd0;
     logic        CMP = 1'bx;
+    logic        MEAS = 1'b0;
     logic        SAMPLE;
     logic        TOP;
     logic        CMPCLK;
     logic [63:0] UP_P;
     logic [63:0] UP_N;
     logic [15:0] TAP;
+    logic [3:0]  DTH_S;
+    logic [1:0]  DTH_M;
     logic [9:0]  DOUT;
     logic        DVALID;
     logic [5:0]  ORD_RDATA;
@@ -54,7 +57,7 @@ module logic_reset;
     logic [OUTPUT_BITS-1:0] unknown_seen = '0;
     int                     samples = 0;
 
-    assign outputs = {SAMPLE, TOP, CMPCLK, UP_P, UP_N, TAP, DOUT, DVALID, ORD_RDATA, ORD_OK};
+    assign outputs = {SAMPLE, TOP, CMPCLK, UP_P, UP_N, TAP, DTH_S, DTH_M, DOUT, DVALID, ORD_RDATA, ORD_OK};
 
     task automatic take_sample();
         for (int b = 0; b < OUTPUT_BITS; b++)
@@ -78,8 +81,9 @@ module logic_reset;
 
     // Name each unknown bit
     task automatic list_unknown();
-        string names [10] = '{"SAMPLE", "TOP", "CMPCLK", "UP_P", "UP_N", "TAP", "DOUT", "DVALID", "ORD_RDATA", "ORD_OK"};
-        int    widths [10] = '{1, 1, 1, 64, 64, 16, 10, 1, 6, 1};
+        string names [12] = '{"SAMPLE", "TOP", "CMPCLK", "UP_P", "UP_N", "TAP", "DTH_S", "DTH_M", "DOUT", "DVALID",
+                              "ORD_RDATA", "ORD_OK"};
+        int    widths [12] = '{1, 1, 1, 64, 64, 16, 4, 2, 10, 1, 6, 1};
         int    top_bit;
 
         top_bit = OUTPUT_BITS;
@@ -119,6 +123,10 @@ module logic_reset;
         EN = 1'b1;
         sample_cycles(48);
         report("EN high, 3 frames");
+
+        MEAS = 1'b1;
+        sample_cycles(64);
+        report("MEAS high, 4 frames");
 
         EN = 1'b0;
         sample_cycles(16);
