@@ -126,3 +126,67 @@ def test_case_file_builds_a_permutation():
     positions = order_builder.slot_positions(p_values, n_values)
     assert sorted(positions) == list(range(64))
     assert positions != list(range(64))
+
+
+def slot_value_file(tmp_path, values, extra=""):
+    path = tmp_path / "slot_values.txt"
+    path.write_text("\n".join(f"{slot} {value!r}" for slot, value in enumerate(values)) + "\n" + extra)
+    return path
+
+
+def test_slot_values_of_either_sign():
+    assert order_builder.order_from_slot_values([-3.0 + 0.1 * s for s in range(64)]) == ASCENDING_POSITIONS
+    assert order_builder.order_from_slot_values([3.0 - 0.1 * s for s in range(64)]) == DESCENDING_POSITIONS
+
+
+def test_slot_value_ties_rank_lower_slot_first():
+    assert order_builder.order_from_slot_values([0] * 64) == ASCENDING_POSITIONS
+    # slots 10 and 11 tie inside a falling set, so slot 10 ranks as the smaller
+    values = [3.0 - 0.1 * s for s in range(64)]
+    values[10] = values[11]
+    positions = order_builder.order_from_slot_values(values)
+    assert positions[10] == DESCENDING_POSITIONS[11]
+    assert positions[11] == DESCENDING_POSITIONS[10]
+    assert positions[:10] == DESCENDING_POSITIONS[:10]
+
+
+@pytest.mark.parametrize("values", [
+    [0.5] * 63, [0.5] * 65, [0.5] * 20 + [math.nan] + [0.5] * 43, [0.5] * 63 + [-math.inf],
+    [0.5] * 63 + ["0.5"], [0.5] * 63 + [True],
+])
+def test_garbled_slot_values_fail(values):
+    with pytest.raises(order_builder.OrderError):
+        order_builder.order_from_slot_values(values)
+
+
+def test_cli_slot_values(tmp_path):
+    path = slot_value_file(tmp_path, [1.0 - 0.25 * s for s in range(64)])
+    out = tmp_path / "order.txt"
+    result = run_builder("--slot-values", path, "--out", out)
+    assert result.returncode == 0, result.stderr
+    rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
+    assert [int(position) for _, position in rows] == DESCENDING_POSITIONS
+
+
+@pytest.mark.parametrize("extra", ["64 0.5\n", "3 0.5\n", "5\n", "5 0.5 0.5\n", "x 0.5\n", "5 nan\n", "5 -inf\n"])
+def test_garbled_slot_value_lines_fail(tmp_path, extra):
+    path = slot_value_file(tmp_path, [0.1 * s for s in range(64)], extra)
+    out = tmp_path / "order.txt"
+    result = run_builder("--slot-values", path, "--out", out)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert not out.exists()
+
+
+def test_slot_value_file_missing_a_slot_fails(tmp_path):
+    path = slot_value_file(tmp_path, [0.1 * s for s in range(63)])
+    result = run_builder("--slot-values", path, "--out", tmp_path / "order.txt")
+    assert result.returncode != 0
+    assert "63 slot values" in result.stderr
+
+
+def test_cli_takes_one_input(tmp_path):
+    units = unit_file(tmp_path, [2.60 + 0.001 * u for u in range(64)], [2.65] * 64)
+    slots = slot_value_file(tmp_path, [0.1 * s for s in range(64)])
+    assert run_builder(units, "--slot-values", slots).returncode != 0
+    assert run_builder().returncode != 0
