@@ -34,8 +34,6 @@ module model_harness;
     logic [63:0] UP_P;
     logic [63:0] UP_N;
     logic [15:0] TAP;
-    logic [3:0]  DTH_S;
-    logic [1:0]  DTH_M;
     logic [9:0]  DOUT;
     logic        DVALID;
     logic [5:0]  ORD_RDATA;

@@ -20,26 +20,26 @@ module sortdac_model (
     output logic [63:0] UP_P,
     output logic [63:0] UP_N,
     output logic [15:0] TAP,
-    output logic [3:0]  DTH_S,
-    output logic [1:0]  DTH_M,
     output logic [9:0]  DOUT,
     output logic        DVALID,
     output logic [5:0]  ORD_RDATA,
     output logic        ORD_OK
 );
 
-    real sampled_p;
-    real sampled_n;
-    real charge_noise_p;
-    real charge_noise_n;
-    real top_target_p;
-    real fast_residual_p;
-    real slow_residual_p;
-    real changed_p_ns;
-    real top_target_n;
-    real fast_residual_n;
-    real slow_residual_n;
-    real changed_n_ns;
+    logic [3:0] DTH_S;
+    logic [1:0] DTH_M;
+    real        sampled_p;
+    real        sampled_n;
+    real        charge_noise_p;
+    real        charge_noise_n;
+    real        top_target_p;
+    real        fast_residual_p;
+    real        slow_residual_p;
+    real        changed_p_ns;
+    real        top_target_n;
+    real        fast_residual_n;
+    real        slow_residual_n;
+    real        changed_n_ns;
 
     sar_logic dut (
         .CLK       (CLK),
