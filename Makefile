@@ -74,7 +74,7 @@ VLNGGEN := ngspice vlnggen -- --build-jobs 2 --no-timing
 
 .PHONY: flow
 
-rtl: build/rtl/sar_logic.so build/rtl/conversion_host.so
+rtl: build/rtl/sar_logic.so build/rtl/conversion_host.so build/rtl/measurement_host.so
 
 # Verilator lists ports by storage size, so each build checks the port order
 # that the SPICE bridges assume.
@@ -99,6 +99,13 @@ build/rtl/conversion_host.so: benches/host/conversion_host.sv build/rtl/order_ta
 	$(call cosim_ports,build/rtl/conversion_host,inputs.h,observed up_p_high up_p_low up_n_high up_n_low)
 	$(call cosim_ports,build/rtl/conversion_host,outputs.h,drive)
 	$(call cosim_link,build/rtl/conversion_host,$@)
+
+build/rtl/measurement_host.so: benches/host/measurement_host.sv
+	rm -rf build/rtl/measurement_host && mkdir -p build/rtl/measurement_host
+	cd build/rtl/measurement_host && $(VLNGGEN) --top-module measurement_host $(abspath $<) > vlnggen.log 2>&1
+	$(call cosim_ports,build/rtl/measurement_host,inputs.h,observed)
+	$(call cosim_ports,build/rtl/measurement_host,outputs.h,drive)
+	$(call cosim_link,build/rtl/measurement_host,$@)
 
 build/rtl/order_table.svh: tools/order_builder.py tests/cases/unit_values.txt
 	@mkdir -p build/rtl

@@ -76,6 +76,10 @@ xbootp VINP BUSP SAMPLE BOOTP VDD 0 bootstrap_switch
 xbootn VINN BUSN SAMPLE BOOTN VDD 0 bootstrap_switch
 xtopp TOPP T8 TOPEN VDD 0 top_switch
 xtopn TOPN T8 TOPEN VDD 0 top_switch
+
+* Park a dither cell on each top plate on tap 8, as the converter does in conversion frames
+xditherp TOPP T8 T9 T10 T11 VDD 0 0 0 VDD 0 VDD 0 dither
+xdithern TOPN T8 T9 T10 T11 VDD 0 0 0 VDD 0 VDD 0 dither
 xsidep BUSP BOOTP VREFP 0 SAMPLE
 + up_p_u1b up_p_u1a up_p_u2 up_p_u2 up_p_u4 up_p_u4 up_p_u4 up_p_u4 up_p_u8 up_p_u8 up_p_u8 up_p_u8 up_p_u8 up_p_u8 up_p_u8 up_p_u8
 + up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16 up_p_u16

@@ -258,6 +258,10 @@ def deck(source):
         "xbootn VINN BUSN SAMPLE BOOTN VDD 0 bootstrap_switch",
         "xtopp TOPP T8 TOPEN VDD 0 top_switch",
         "xtopn TOPN T8 TOPEN VDD 0 top_switch",
+        "",
+        "* Park a dither cell on each top plate on tap 8, as the converter does in conversion frames",
+        "xditherp TOPP T8 T9 T10 T11 VDD 0 0 0 VDD 0 VDD 0 dither",
+        "xdithern TOPN T8 T9 T10 T11 VDD 0 0 0 VDD 0 VDD 0 dither",
     ]
     for side in SIDES:
         upper = side.upper()
