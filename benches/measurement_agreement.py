@@ -103,22 +103,42 @@ def main():
         print(f"transistor_frames = {len(frames)}")
 
         # Measure the same frames on the model, with the block parameters of this sample
-        if not hasattr(model_run, "measure"):
-            raise model_run.ModelError("tools/model_run.py has no measure(), so the model side cannot run")
+        # The transistor run is a noiseless transient, so the model's comparator noise and kT/C are set to
+        # zero (comparator_noise_uv 0, temp_c at 0 K, which only the kT/C term reads).
         parameters = workdir / "model_params.txt"
         print("measurement_agreement: block simulations", flush=True)
         model_run.block_parameters(parameters, 10e3, workdir)
+        quiet = model_run.read_parameters(parameters)
+        quiet[("comparator_noise_uv", 0)] = 0.0
+        quiet[("temp_c", 0)] = -273.15
+        quiet_parameters = workdir / "model_params_quiet.txt"
+        model_run.write_parameters(quiet_parameters, quiet,
+                                   ["block parameters of this sample with the noise sources at zero"])
         seed = int(os.environ.get("SIGNOFF_SEED") or "1")
-        model = model_run.measure(frames, workdir, parameters, seed=seed)
+        slots = sorted(transistor)
+        frames_per_slot = len(frames) // len(slots)
+        record = model_run.measure(quiet_parameters, slots, frames_per_slot, workdir, seed=seed)
+        model_frames = read_record(record)
     except (model_run.ModelError, OSError) as error:
         print(f"measurement_agreement: error: {error}", file=sys.stderr)
         return 2
 
-    # Compare slot by slot
+    # Compare frame by frame, then slot by slot
+    if [slot for slot, _ in model_frames] != [slot for slot, _ in frames]:
+        print("measurement_agreement: error: the model's record does not take the slots in the transistors' order",
+              file=sys.stderr)
+        return 2
+    code_diff = 0
+    for index, ((slot, ours), (_, theirs)) in enumerate(zip(model_frames, frames)):
+        kind = "B" if index % 2 else "A"
+        print(f"measurement_agreement: frame {index} ({kind}) slot {slot}: model {ours}, transistors {theirs}")
+        code_diff = max(code_diff, abs(ours - theirs))
+    model = slot_values(model_frames)
     worst = 0.0
-    for slot in sorted(transistor):
+    for slot in slots:
         print(f"measurement_agreement: slot {slot}: model {model[slot]:+.4f}, transistors {transistor[slot]:+.4f} LSB")
         worst = max(worst, abs(model[slot] - transistor[slot]))
+    print(f"code_diff_lsb = {code_diff}")
     print(f"value_diff_lsb = {worst}")
     return 0
 

@@ -10,6 +10,7 @@ Sampling error with an input near fs/2
 .include build/netlist/cdac_array.spice
 .include build/netlist/rstring.spice
 .include build/netlist/tap_mux.spice
+.include build/netlist/dither.spice
 .include build/netlist/preamp.spice
 .include build/netlist/comparator_bias.spice
 .include build/netlist/bias_decap.spice

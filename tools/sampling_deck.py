@@ -58,7 +58,7 @@ INPUTS = {
 
 
 # leaf cells, in the order of the converter's blocks
-LEAVES = ("bootstrap_switch", "top_switch", "unit_driver", "cdac_array", "rstring", "tap_mux",
+LEAVES = ("bootstrap_switch", "top_switch", "unit_driver", "cdac_array", "rstring", "tap_mux", "dither",
           "preamp", "comparator_bias", "bias_decap", "strongarm", "sr_latch", "ref_decap")
 
 
