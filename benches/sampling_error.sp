@@ -104,7 +104,9 @@ xcomparator TOPN TOPP CMPCLK EN CMP VDD 0 comparator
 
 .control
 set num_threads=1
-tran 5n 35.7313u
+* Steps of at most 20 ns, as in the block parameters' sampling path deck; with the default of the 5 ns
+* print step the two sampling decks took 2.0 and 2.3 times as long at tt, and their figures moved by 0.001 LSB or less
+tran 5n 35.7313u 0 20n
 let diff = v(TOPP) - v(TOPN)
 let source = v(inp_source) - v(inn_source)
 

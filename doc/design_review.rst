@@ -21,11 +21,11 @@ First review
    * - At tt the 384 order bits clocked at 3.2 MHz draw about 36 uW, and the logic about 55 uW, so the macro nears 100 uW while the transistor power row still passes.
      - serious
      - The order register is clock-gated, so only writes clock it. A goal will hold the power row plus the routed logic's power at tt to 100 uW.
-     - The power row now. The goal comes with the logic flow (*not built yet*).
+     - The power row, the project row logic_power on the routed logic and the goal that adds the two.
    * - The noise budget was worked at nominal capacitance. At ff_hot the unit is 1.98 fF, the input scaling 0.73, and a comparator at its 400 uV limit leaves 58.5 dB.
      - minor
      - The budget is worked at ff_hot, and the comparator's design target is 250 uV at every corner.
-     - comparator_noise at all five corners. The sndr row comes with the model (*not built yet*).
+     - comparator_noise at all five corners, and the sndr row on the model at all five corners with 4 samples each.
    * - Top-plate sampling was quoted as 90 LSB off at the outer inputs. With 64 Cu / Ctot = 0.78 the range shrinks to 1.17 V, so those inputs clip.
      - minor
      - Text corrected. Bottom-plate sampling stands.
@@ -37,7 +37,7 @@ First review
    * - At 1 % unit sigma over 200 seeds the cyclic rotation turns group errors into spurs at fs/4 and fs/2, and the SFDR spread ratio comes out at 0.5 to 0.8.
      - minor
      - ROT_MODE selects held, cyclic, pseudo-random step and back-and-forth rotation. The pseudo-random step is the default once the model confirms it.
-     - The rotation sequence of every ROT_MODE in logic_bench. model_sorting prints every mode (*not built yet*).
+     - The rotation sequence of every ROT_MODE in logic_bench. model_sorting prints every mode, and the stretch rows sorting_sfdr_gain and sorting_sfdr_spread judge ROT_MODE 2.
    * - With builds, unit measurement, DRC, LVS and faults that rerun long rows, one CI run came to about 500 CPU-minutes.
      - serious
      - CI is budgeted at 161 CPU-minutes, whole-converter decks at 10 CPU-minutes each (split by input otherwise), model_sndr at 1 CPU-minute a run, and every fault is aimed at a short row.
@@ -118,7 +118,7 @@ Third review
 Fourth review
 -------------
 
-The fourth review read the plan for a measurement mode and for the drawn blocks after the array against the landed design, by reading and short behavioural calculations. The measurement mode goes beyond the specification and is *not built yet*.
+The fourth review read the plan for a measurement mode and for the drawn blocks after the array against the landed design, by reading and short behavioural calculations. A review of the netlists, benches, model and flow reports of the landing after it, with two runs of its own at tt, added the last five cases below. The measurement mode goes beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -131,15 +131,15 @@ The fourth review read the plan for a measurement mode and for the drawn blocks 
    * - With a quiet input at -3 LSB and the slot under test moved into position 31 of a thermometer map, half the slots move the threshold by exactly 0 and the other half by the slot difference, so an absolute code measures the slot to 0.75 to 0.85 of its sigma.
      - serious
      - Measurement frames alternate positions 0 and 62, which sit on opposite sides for codes 16 to 1007, with the slot under test at 0 and a fixed reference at 62, so the difference of the two frames' means cancels the offset and every other slot.
-     - *Not built yet* (measurement mode).
+     - Project rows slot_error (model, tt, ss_cold and ff_hot, 2 samples each), measurement_frames, self_sort_gain and measurement_agreement (transistors against the model); the exchange and the thermometer map in logic_bench.
    * - Two taps on at once short a 24.8 kOhm segment of the string, and the P mux lacks tap 16 and the N mux tap 0, so a dither step between taps is 0.03 to 0.44 LSB instead of a quarter.
      - serious
-     - A switched dither capacitor pair on each top plate, stepped between single taps at the hold edge, parked on tap 8 when the mode is off.
-     - *Not built yet* (measurement mode).
+     - A dither cell on each top plate (design/dither.sch), a 0.76 fF vpp capacitor over taps 8 to 11 and one MIM unit over taps 8 and 9 on transmission gates, stepped at the hold edge on the P plate only, parked on tap 8 with MEAS low.
+     - Project row dither_gap (largest gap between the eight states at most 0.15 LSB, every corner), the dither sequence in logic_bench and its planted fault ``tests/faults/dither_step_slice.patch``.
    * - Sums of integer codes over equal frame counts tie on most dice, and the order builder refuses ties.
      - serious
      - A slot-value input of 64 finite values of either sign, with exact ties broken by slot number. The unit-value input keeps refusing ties.
-     - *Not built yet* (measurement mode).
+     - ``tests/test_order_builder.py`` and ``tests/test_measure_slots.py``, on a known record, a tie and garbled records.
    * - Extraction renumbers a drawn cell's devices, so comparator_noise (@m.xdut.xarm.xm6[gm] and others) and comparator_headroom (@m.xdut.xpre.xm3[vdsat]) lose their vectors, and comparator_noise, comparator_noise_common_mode and comparator_tail_headroom can't run.
      - serious
      - Both decks read the operating points from copies of the devices whose terminals follow labelled nets (TAIL, NBIAS, XN, XP, PS and the nets between the leaves), before the layout keys were set. On the schematic the noise deck gave the same 170 uV at tt as before (window 136 ps, StrongARM share 0.92 mV), and the headroom deck the same 172 mV at ss_cold and 0.65 V.
@@ -152,3 +152,23 @@ The fourth review read the plan for a measurement mode and for the drawn blocks 
      - minor
      - They moved out of the switch cell to the level that holds the drivers, ``benches/dac_side.spice`` and the converter top, before the switch was drawn.
      - sampling_error and sampling_nyquist, through both the models configuration and ``signoff/sampling_switch.toml``.
+   * - Every sorted figure used an order built from unit values read off the top plates with an ideal meter and an ideal switch. A chip has no such probe, because TOPP and TOPN are not pins and the logic had no mode that exposes one slot, so a part in the field would run the fixed order.
+     - serious
+     - The measurement mode above: MEAS, the thermometer map with positions 0 and 62 exchanged, the dither cells, ``tools/measure_slots.py`` and the order builder's slot-value input. model_sndr and model_sorting build their sorted orders from a measurement on the model, and the charge-sharing bench is described as the simulation's check of the netlist's capacitance.
+     - Project rows slot_error, measurement_frames, self_sort_gain, measurement_agreement and measurement_codes, and the locked sndr row on the measured order.
+   * - dac_settling was judged at ss_hot, its fastest corner (13.0 ns), while the same deck at tt gave 31 ns: the error decayed with about 33 ns after the drivers had settled. The preamp's tail swings 0.4 V when the pair flips, and through the tail device's gate-drain capacitance it kicked NBIAS by 6.5 mV, which recovered through the bias diode's 1/gm and coupled back onto the floating top plates.
+     - moderate
+     - A drawn 1 pF MIM leaf (bias_decap) holds NBIAS. dac_settling at tt fell from 34.9 to 9.9 ns, and every corner now settles within the ss corners' 15 to 17 ns. block_params fits the half-scale step with a fast and a slow time constant, and the model carries the slow term.
+     - Project row dac_settling_corners (at most 60 ns at every corner) beside the locked dac_settling at ss_hot, and the model rows through block_params. The note on the comparator's bias kick gives the runs.
+   * - The model's sampling error was an offset injected as white noise: within one sample the residuals shared their sign (ff_hot sample 2: -0.124 to -0.100 LSB), so the worst sndr sample was picked by an offset draw and any harmonic distortion was whitened.
+     - moderate
+     - block_params fits the lag together with a polynomial of the input (offset and powers 1 to 3) on the seven frames of the sampling path, and the model adds that polynomial to each sample, held flat outside the range of inputs that the frames covered. No sampling noise is added.
+     - model_sndr at every corner and model_agreement, whose parameter files print the polynomial and the residual after the fit.
+   * - model_agreement ran at tt with mismatch off, where the model and the transistors are both exact, and never where the transistors returned 855 for the 854 input.
+     - moderate
+     - model_agreement also runs at ff_cold and ff_hot with a mismatch sample.
+     - Project row model_agreement_fast. With mismatch off the model and the transistors agree on every code at ff_hot. With a mismatch sample they do not, because the model takes its comparator offset from the comparator_offset deck, whose mismatch draw is not that of the converter deck's devices; the row stays open in ``signoff/pending`` with its figures.
+   * - The half-scale step was about 7 % below what the unit ratios predict (1.230 V against 1.322 V at ff_hot), so the top plates carry more capacitance than the model's ctop, and its kT/C and the referral of comparator noise were off.
+     - minor
+     - block_params scales ctop by the ratio of the predicted to the measured half-scale step, and divides every unit, LSB and dither ratio by it (1.117 at tt with the comparator, top switches and dither cells on the plates).
+     - Every model row through block_params, whose parameter files print the factor.

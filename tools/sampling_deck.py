@@ -15,6 +15,9 @@ AMPLITUDE = 0.668438
 UNIT_V = VREF / 64
 LSB_V = 2 * VREF / 1024
 
+# Largest time step in ns
+MAX_STEP_NS = 20.0
+
 # Frame timing in ns from the frame's start
 TRACK_NS = 437.5
 OPEN_NS = 2000.0
@@ -282,7 +285,9 @@ def deck(source):
         "",
         ".control",
         "set num_threads=1",
-        f"tran 5n {stop_ns(source) / 1000:.4f}u",
+        "* Steps of at most 20 ns, as in the block parameters' sampling path deck; with the default of the 5 ns",
+        "* print step the two sampling decks took 2.0 and 2.3 times as long at tt, and their figures moved by 0.001 LSB or less",
+        f"tran 5n {stop_ns(source) / 1000:.4f}u 0 {MAX_STEP_NS:g}n",
         "let diff = v(TOPP) - v(TOPN)",
         "let source = v(inp_source) - v(inn_source)",
         "",

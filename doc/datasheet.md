@@ -53,7 +53,7 @@ The 64 MSB positions form slots. Slot u holds unit u of the P array and unit u o
 
 Position p belongs to group p div 16 at offset p mod 16. With rotation state r, the group's role is (group + r) mod 4. Roles 0 and 1 carry bit 5 of k, role 2 carries bit 4, and role 3 carries bits 3 to 0 (offsets 0 to 7, 8 to 11, 12 and 13, and 14), with offset 15 as the spare. The spare samples the input and then stays on VREFN on both sides.
 
-The macro has no measurement mode of its own, so the unit values come from your own measurement. In simulation, `tools/measure_units.py` measures all 128 units by charge sharing on the netlist of a sample and `tools/order_builder.py` builds the positions from them. The builder refuses ties, a count other than 64, and any value that is not finite and positive.
+The macro ranks the slots itself in its measurement mode, described below, and `tools/measure_slots.py` turns the record of its codes into positions. In simulation, `tools/measure_units.py` also measures all 128 units by charge sharing on the netlist of a sample. That is the simulation's check of the capacitance that the netlist holds (the unit_measurement row), and the model benches use it as the exact values against which a measured order is compared; a host has no such probe, because the top plates are not pins. `tools/order_builder.py` builds the positions from either kind of value. From unit values it refuses ties, a count other than 64 and any value that is not finite and positive. From slot values it takes 64 finite values of either sign and breaks exact ties by the lower slot number, because sums of integer codes over equal frame counts tie on most dice.
 
 Write the order as follows:
 
@@ -64,6 +64,24 @@ Write the order as follows:
 5. Set ROT_MODE and raise EN.
 
 If the entries do not form a permutation (a partial write or a duplicate position), every frame uses the fixed order and ORD_OK stays low, so a bad order never corrupts codes silently.
+
+### Measurement mode
+
+With MEAS and EN high and both inputs held at the common mode through their source resistance, the macro runs measurement frames instead of conversions. MEAS is taken at the frame edge, so a frame is wholly a conversion or wholly a measurement, and with MEAS low the codes, timing and power are those of normal conversion. A measurement frame differs in three ways:
+
+- Thermometer map: trial code c = 16 k + l raises positions 0 to k - 1 on P (and lowers them on N), position 63 is the spare, and the rotation plays no part. The LSB unit and its taps work as in a conversion.
+- Exchange: counting from the first measurement frame after MEAS rises, frames alternate A and B. In a B frame positions 0 and 62 trade places, so the slot at position 0 acts at 62 and the slot at 62 acts at 0. For codes 16 to 1007 the two positions sit on opposite sides, so the difference of the means of the B and A codes is d_s - d_62 in LSB, where d is a slot's excess over the mean, whatever the comparator's offset, its drift and every other slot.
+- Dither: each top plate carries a dither cell, a 0.76 fF vpp capacitor switched over taps 8 to 11 and one MIM unit switched over taps 8 and 9. The P plate's cell steps at the hold edge of each A and B pair, through eight states of about 0.13 LSB each (0.13 LSB largest gap at tt, dither_steps), one cycle every 16 frames. The N plate's cell stays on tap 8, and both cells stay on tap 8 with MEAS low. The states need not be known, because every slot is measured over the same ones. The dither lets a code averaged over frames resolve fractions of an LSB, which the comparator and kT/C noise alone (0.09 to 0.15 LSB rms at the input) do not.
+
+Measure the slots as follows. Slot 62 is the reference and stays at position 62 throughout.
+
+1. Hold EN and MEAS low and release RST_N, so the register holds the fixed order.
+2. For each slot s from 0 to 63 except 62: with EN low, put back the entries that the previous slot changed, then write position 0 for slot s and position s for slot 0 (no write for s = 0). Wait for ORD_OK, which rises 64 cycles after the last write.
+3. Hold both inputs at the common mode, raise EN and MEAS together and take N codes from DVALID, N a multiple of 16 (4096). The first code is an A frame. Then lower EN and MEAS.
+4. Form each slot's value, (sum of its B codes - sum of its A codes) / (N / 2), and set the reference slot's value to 0. `tools/measure_slots.py RECORD --out ORDER` does this from a record of 'SLOT CODE' lines in frame order, and writes the positions. It refuses, with a message and no order written, a record with a slot missing or out of order, a frame missing or left over, a frame count that is not a multiple of 16, a code at 0 or 1023 or outside 16 to 1007 (input not quiet, or an offset out of range), and any line that is not two integers.
+5. Write the positions as below with MEAS low, set ROT_MODE 2 and convert.
+
+With 4096 frames a slot the measurement takes 258,048 frames and about 4,400 cycles of order writes and ORD_OK waits, 1.29 s at 200 kS/s, a quarter of the 2^20 frames that the budget allows. The slot_error and self_sort_gain rows below judge it on the model.
 
 ### Rotation
 
@@ -97,6 +115,7 @@ Every bench that converts with a written order uses ROT_MODE 2.
 | CLK | in | 3.2 MHz conversion clock |
 | RST_N | in | asynchronous reset, active low |
 | EN | in | high converts; low stops the frame, holds the switches open and turns the preamp bias off |
+| MEAS | in | high with EN runs measurement frames, taken at the frame edge |
 | ROT_MODE[1:0] | in | rotation mode |
 | ORD_WE, ORD_ADDR[5:0], ORD_WDATA[5:0] | in | order register write, taken on a rising CLK edge, ignored while EN is high |
 | ORD_RDATA[5:0] | out | order register entry at ORD_ADDR |
