@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl model layout layout-png test convert clean sweep linearity spectrum
+.PHONY: all netlists rtl model layout layout-png test signoff-sortdac signoff-blocks convert clean sweep linearity spectrum
 
 all: netlists rtl model layout
 
@@ -16,12 +16,19 @@ convert: all
 	signoff sim signoff/sortdac.toml conversion --corner tt
 
 # tests and sign-off
+# The converter's configuration and the three block configurations run side by side, the blocks on two
+# of the eight cores, and make prints each one's output whole when it ends.
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-sortdac signoff-blocks
+
+signoff-sortdac:
 	signoff run signoff/sortdac.toml
-	signoff run signoff/cdac_array.toml
-	signoff run signoff/comparator.toml
-	signoff run signoff/sampling_switch.toml
+
+signoff-blocks:
+	signoff run -j 2 signoff/cdac_array.toml
+	signoff run -j 2 signoff/comparator.toml
+	signoff run -j 2 signoff/sampling_switch.toml
 
 # leaf netlists
 netlists: $(NETLISTS)

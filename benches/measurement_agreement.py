@@ -107,7 +107,7 @@ def main():
         # zero (comparator_noise_uv 0, temp_c at 0 K, which only the kT/C term reads).
         parameters = workdir / "model_params.txt"
         print("measurement_agreement: block simulations", flush=True)
-        model_run.block_parameters(parameters, 10e3, workdir)
+        model_run.block_parameters(parameters, model_run.nyquist_input_hz(), workdir)
         quiet = model_run.read_parameters(parameters)
         quiet[("comparator_noise_uv", 0)] = 0.0
         quiet[("temp_c", 0)] = -273.15

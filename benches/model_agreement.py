@@ -15,9 +15,10 @@ import model_run  # noqa: E402
 CODES = [31, 170, 341, 500, 523, 683, 854, 992]
 DECK = ROOT / "benches" / "conversion.sp"
 HOST_UNITS = ROOT / "tests" / "cases" / "unit_values.txt"
-# The sampling path's deck needs a moving input to tell lag from error, so the DC inputs take the error
-# at 10 kHz, the input of the sampling_error row.
-SAMPLING_HZ = 10e3
+# The sampling path's deck needs a moving input to tell lag from error, so the DC inputs take the error that
+# block_params fits near fs/2, whose frames spread over the whole input range; the benches of one corner and
+# sample share those block simulations with model_sndr.
+SAMPLING_HZ = model_run.nyquist_input_hz()
 
 CODE_LINE = re.compile(r"^code_(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -13,8 +13,9 @@ import model_run  # noqa: E402
 
 FRAMES_PER_SLOT = 4096
 
-# The inputs are quiet, so the sampling path is taken at the agreement bench's frequency.
-SAMPLING_HZ = 10e3
+# The inputs are quiet, so the block simulations are those of model_sndr at the same corner and sample, which
+# the two benches share.
+SAMPLING_HZ = model_run.nyquist_input_hz()
 
 
 def main():

@@ -11,12 +11,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 import model_run  # noqa: E402
 import spectrum  # noqa: E402
 
-POINTS = 8192
+# Input just below fs/2, where the sampling path is worst
+POINTS = model_run.NYQUIST_POINTS
+TARGET_HZ = model_run.NYQUIST_TARGET_HZ
 AMPLITUDE_DBFS = -1.0
 FRAMES_PER_SLOT = 4096
-
-# Input just below fs/2, where the sampling path is worst
-TARGET_HZ = 99.9e3
 
 
 def main():

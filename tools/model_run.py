@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Real-number model runs"""
 
+import fcntl
+import hashlib
 import math
 import os
 import random
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -21,6 +24,18 @@ RECOMMENDED_ROT_MODE = 2
 
 # Rotation of the transistor conversion bench's host
 HOST_ROT_MODE = 2
+
+# Block simulations of the sampling path near fs/2, where it is worst and where its seven frames spread over
+# the whole input range. model_sndr converts a sine of this frequency, and the benches on quiet or DC inputs
+# take the same block parameters, so that runs of one corner and sample share them (see block_parameters).
+NYQUIST_POINTS = 8192
+NYQUIST_TARGET_HZ = 99.9e3
+
+# Identical block simulations are made once a CI run, in this folder
+BLOCK_CACHE = ROOT / "build" / "block_params_cache"
+# Sources that a block simulation reads besides the run's header and netlist
+BLOCK_SOURCES = ("tools", "design", "benches")
+BLOCK_ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
 
 
 class ModelError(RuntimeError):
@@ -94,14 +109,62 @@ def build_order(parameters, workdir, name="order"):
     return order_from_units(units, workdir, name)
 
 
+def nyquist_input_hz():
+    """Frequency of the model_sndr sine, near fs/2."""
+    return coherent_cycles(NYQUIST_POINTS, NYQUIST_TARGET_HZ) * SAMPLE_RATE_HZ / NYQUIST_POINTS
+
+
+def block_key(input_hz):
+    """Digest of everything that a block simulation reads: the run's header and netlist without their comment
+    lines, the corner and sample, the input frequency and every file under tools/, design/ and benches/."""
+    digest = hashlib.sha256()
+    for name in BLOCK_ENVIRONMENT:
+        digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
+    digest.update(f"input_hz={input_hz:.9g}\n".encode())
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path or not Path(path).is_file():
+            raise ModelError(f"{name} names no file")
+        text = Path(path).read_text()
+        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+    for folder in BLOCK_SOURCES:
+        for source in sorted((ROOT / folder).rglob("*")):
+            if source.is_file() and "__pycache__" not in source.parts:
+                digest.update(str(source.relative_to(ROOT)).encode())
+                digest.update(source.read_bytes())
+    return digest.hexdigest()[:24]
+
+
 def block_parameters(path, input_hz, workdir):
-    """Block simulations of this corner and sample, written as a model parameter file."""
-    command = ["python3", str(ROOT / "tools" / "block_params.py"), "--out", str(path), "--input-hz", f"{input_hz:.9g}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(workdir)))
-    Path(workdir, "block_params.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not Path(path).is_file():
-        raise ModelError(f"block simulations failed ({result.returncode}): {(result.stdout + result.stderr)[-2000:]}")
-    return read_parameters(path)
+    """Block simulations of this corner and sample, written as a model parameter file.
+
+    Benches of one run that need the same block simulations share them: the first makes them under a lock in
+    BLOCK_CACHE, and the others wait for it and copy its parameter file, saying so in their block_params.log."""
+    entry = BLOCK_CACHE / block_key(input_hz)
+    entry.mkdir(parents=True, exist_ok=True)
+    log = Path(workdir, "block_params.log")
+    with open(entry / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        cached = entry / "model_params.txt"
+        if cached.is_file():
+            shutil.copyfile(cached, path)
+            log.write_text(f"block_params: taken from {entry}, the identical block simulations of "
+                           f"{(entry / 'source').read_text().strip()}\n" + (entry / "block_params.log").read_text())
+            return read_parameters(path)
+        command = ["python3", str(ROOT / "tools" / "block_params.py"), "--out", str(path),
+                   "--input-hz", f"{input_hz:.9g}"]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                env=dict(os.environ, SIGNOFF_DIR=str(workdir)))
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not Path(path).is_file():
+            raise ModelError(f"block simulations failed ({result.returncode}): "
+                             f"{(result.stdout + result.stderr)[-2000:]}")
+        parameters = read_parameters(path)
+        shutil.copyfile(log, entry / "block_params.log")
+        (entry / "source").write_text(f"{Path(workdir).resolve()}\n")
+        shutil.copyfile(path, entry / "model_params.part")
+        os.replace(entry / "model_params.part", cached)
+        return parameters
 
 
 def coherent_cycles(points, target_hz):

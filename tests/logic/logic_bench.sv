@@ -45,18 +45,13 @@ module logic_bench;
 
     sortdac_model model (.*);
 
-    // Drive MEAS and read the dither selects at the logic itself, so the bench
-    // does not depend on which of them the model brings out to its own ports
+    // The dither selects run inside the model, from the logic to the DAC
+    // side, so the bench reads them at the logic instance
     logic [3:0]  DTH_S;
     logic [1:0]  DTH_M;
 
     assign DTH_S = model.dut.DTH_S;
     assign DTH_M = model.dut.DTH_M;
-
-    initial begin
-        force model.dut.MEAS = MEAS;
-        force power_up.dut.MEAS = 1'b0;
-    end
 
     // Second model held in reset from time zero, so it never sees a reset edge
     logic        power_up_rst_n = 1'b0;
@@ -77,6 +72,7 @@ module logic_bench;
         .CLK       (CLK),
         .RST_N     (power_up_rst_n),
         .EN        (1'b0),
+        .MEAS      (1'b0),
         .ROT_MODE  (2'd0),
         .ORD_WE    (1'b0),
         .ORD_ADDR  (ORD_ADDR),

@@ -129,7 +129,7 @@ A frame takes 16 cycles of the 3.2 MHz CLK.
 
 ### Sorted order
 
-Slot u holds unit u of each array. The host measures the 128 units by charge sharing on the top plates (`tools/measure_units.py`), and `tools/order_builder.py` ranks the 64 slot sums and places them in the sequence C1, C64, C3, C62, ... C2, C63. It refuses ties, a count other than 64 and values that are not finite and positive. The host writes each slot's position into the order register while EN is low. Position p belongs to group p div 16, and with rotation state r the group's role is (group + r) mod 4. Roles 0 and 1 carry bit 5 of k, role 2 carries bit 4, and role 3 carries bits 3 to 0 (offsets 0 to 7, 8 to 11, 12 and 13, 14) with offset 15 as the spare.
+Slot u holds unit u of each array. The macro measures its own slots in its measurement mode: with MEAS and EN high and both inputs quiet at the common mode, frames use a thermometer map, alternate A and B frames exchange positions 0 and 62, and a dither cell on the P top plate steps through eight states of about 0.13 LSB, one cycle every 16 frames. The host writes the slot under test to position 0 against the reference slot 62 with EN low, waits for ORD_OK, takes 4096 codes with EN and MEAS high, and repeats for all 63 slots: 258,048 frames and about 1.3 s at 200 kS/s. `tools/measure_slots.py RECORD --out ORDER` forms each slot's value, (sum of B codes - sum of A codes) / 2048, which the comparator's offset and every other slot cancel out of, and `tools/order_builder.py` ranks the 64 values and places them in the sequence C1, C64, C3, C62, ... C2, C63, breaking exact ties by the lower slot. The datasheet gives the procedure step by step. The host then writes each slot's position into the order register while EN is low. In simulation, `tools/measure_units.py` measures the 128 units by charge sharing on the top plates of a sample's netlist; that is the simulation's check of the capacitance that the netlist holds and the model benches' exact reference, not a host's method, because the top plates are not pins. Position p belongs to group p div 16, and with rotation state r the group's role is (group + r) mod 4. Roles 0 and 1 carry bit 5 of k, role 2 carries bit 4, and role 3 carries bits 3 to 0 (offsets 0 to 7, 8 to 11, 12 and 13, 14) with offset 15 as the spare.
 
 | ROT_MODE | Rotation from frame to frame |
 |---|---|
@@ -150,6 +150,7 @@ The register resets to the fixed unsorted order (position u for slot u). After e
 | CLK | in | 3.2 MHz conversion clock |
 | RST_N | in | asynchronous reset, active low |
 | EN | in | high converts; low holds the switches open and turns the preamp bias off |
+| MEAS | in | high with EN runs measurement frames, taken at the frame edge |
 | ROT_MODE[1:0] | in | rotation mode |
 | ORD_WE, ORD_ADDR[5:0], ORD_WDATA[5:0] | in | order register write, ignored while EN is high |
 | ORD_RDATA[5:0] | out | order register entry at ORD_ADDR |
