@@ -22,13 +22,16 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-sortdac signoff-blocks
 
+# Each run starts from a plain environment, without this make's job flags.
+SIGNOFF_RUN := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run
+
 signoff-sortdac:
-	signoff run signoff/sortdac.toml
+	$(SIGNOFF_RUN) signoff/sortdac.toml
 
 signoff-blocks:
-	signoff run -j 2 signoff/cdac_array.toml
-	signoff run -j 2 signoff/comparator.toml
-	signoff run -j 2 signoff/sampling_switch.toml
+	$(SIGNOFF_RUN) -j 2 signoff/cdac_array.toml
+	$(SIGNOFF_RUN) -j 2 signoff/comparator.toml
+	$(SIGNOFF_RUN) -j 2 signoff/sampling_switch.toml
 
 # leaf netlists
 netlists: $(NETLISTS)

@@ -8,6 +8,10 @@ if [[ $# -ne 1 ]]; then
     exit 2
 fi
 
+# The stock flow's Makefile runs its steps one after another; a parallel make that calls this script
+# (make -j) would hand its job flags down and the flow would start a step before its inputs exist.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$1"
 out=$(cd "$1" && pwd)

@@ -199,6 +199,19 @@ def test_slow_tail_is_fitted_apart(tail_mv):
     assert settled > 15
 
 
+def test_slow_tail_after_a_late_crossing():
+    # At the ss corners the drivers' own settling still stands at 30 ns after the step and crosses zero there,
+    # with the opposite sign to the slow tail; the tail is fitted from its peak after that crossing.
+    tau = 6.0
+    found, slow_tau, slow_fraction, _, _, _ = block_params.parse_settling(
+        waveform(tau, tail_mv=2.2, tail_tau_ns=40.0), 100.0, 399.0)
+    print(f"driver {tau} ns with a 2.2 mV tail of 40 ns: tau {found:.3f} ns, slow {slow_tau:.2f} ns "
+          f"and {slow_fraction:.6f} of the step")
+    assert slow_tau == pytest.approx(40.0, rel=0.03)
+    assert slow_fraction == pytest.approx(-2.2e-3 / 1.3, rel=0.05)
+    assert found == pytest.approx(tau, rel=0.05)
+
+
 def test_settling_failures():
     with pytest.raises(BlockError, match="never falls"):
         block_params.parse_settling(waveform(200.0), 100.0, 399.0)

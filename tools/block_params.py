@@ -572,21 +572,28 @@ def crossing(a, b, level):
 
 def slow_tail(error, step_ns, initial):
     """Slow term of the settling as (time constant in ns, fraction of the step). The fraction is positive when
-    the tail has the sign of the error just after the step. ln|error| is fitted on the points from SLOW_START_NS
-    until the tail falls under SLOW_FLOOR_LSB. A tail that never stands above the floor there, or that decays
-    within SLOW_SHORTEST_NS, gives (0, 0)."""
+    the tail has the sign of the error just after the step. The tail is what stands after the last zero
+    crossing of the error from SLOW_START_NS on, among the points above SLOW_FLOOR_LSB; at the ss corners the
+    drivers' own settling still crosses zero there, with the opposite sign to the tail. ln|error| is fitted
+    from the tail's peak until it falls under SLOW_FLOOR_LSB. A tail that never stands above the floor, or
+    that decays within SLOW_SHORTEST_NS, gives (0, 0)."""
     lsb = abs(initial) / 512
+    floor = SLOW_FLOOR_LSB * lsb
+    points = [(time - step_ns, value) for time, value in error if time - step_ns >= SLOW_START_NS]
+    standing = [index for index, (_, value) in enumerate(points) if abs(value) >= floor]
+    if not standing:
+        return 0.0, 0.0
+    points = points[:standing[-1] + 1]
+    crossings = [index + 1 for index in range(len(points) - 1) if (points[index][1] > 0) != (points[index + 1][1] > 0)]
+    tail = points[crossings[-1] if crossings else 0:]
+    peak = max(range(len(tail)), key=lambda index: abs(tail[index][1]))
     window = []
-    for time, value in error:
-        if time - step_ns < SLOW_START_NS:
-            continue
-        if abs(value) < SLOW_FLOOR_LSB * lsb:
+    for time, value in tail[peak:]:
+        if abs(value) < floor:
             break
-        window.append((time - step_ns, value))
+        window.append((time, value))
     if len(window) < SLOW_POINTS:
         return 0.0, 0.0
-    if len({value > 0 for _, value in window}) != 1:
-        raise BlockError("the settling tail changes sign after the drivers have settled")
     count = len(window)
     mean_time = sum(time for time, _ in window) / count
     mean_log = sum(math.log(abs(value)) for _, value in window) / count

@@ -1,6 +1,6 @@
 # Comparator layout
 
-The comparator's four leaves are drawn, each by a Magic script of its own in `layout/`: the preamp, its bias, the StrongARM latch and the SR latch. `make layout` runs the scripts and writes `build/layout/CELL.gds`, which is never committed. The level above them, `comparator` in `design/comparator.spice`, stays SPICE, and it carries the wire estimates of the nets between the leaves (2 fF on each of PREP and PREN, 1 fF on each of ARMP and ARMN and on NBIAS). Every bench of `signoff/sortdac.toml` simulates the four extracted leaves (capacitance only), and `signoff/comparator.toml` judges them by DRC, LVS and extraction, with comparator_decision at ss_cold through the extracted comparator as its row.
+The comparator's five leaves are drawn, each by a Magic script of its own in `layout/`: the preamp, its bias, the bias decoupling capacitor, the StrongARM latch and the SR latch. `make layout` runs the scripts and writes `build/layout/CELL.gds`, which is never committed. The level above them, `comparator` in `design/comparator.spice`, stays SPICE, and it carries the wire estimates of the nets between the leaves (2 fF on each of PREP and PREN, 1 fF on each of ARMP and ARMN and on NBIAS). Every bench of `signoff/sortdac.toml` simulates the five extracted leaves (capacitance only), and `signoff/comparator.toml` judges them by DRC, LVS and extraction, with comparator_decision at ss_cold through the extracted comparator as its row.
 
 ![comparator leaves as drawn](plots/comparator_layout.png)
 
@@ -24,7 +24,11 @@ The extracted loads are about 1.5 % above the schematic's, because each load has
 
 ## Bias
 
-comparator_bias (`layout/comparator_bias.tcl`) is one row of the PDK's generated devices, each in its own guard ring, with metal2 tracks above and below it, under the reference resistor. The row holds, from west to east, the enable inverter's NMOS M2, the hold-off device M5, the reference diode M4 (W = 1 um, L = 4 um), the inverter's PMOS M1 and the supply switch M3. The reference resistor R1 (L = 1800 um) is 48 res_high_po_0p35 segments of 37.5 um, joined in series at alternate heads, in one p+ guard ring on VSS. Its extraction adds 47 contact resistances to the schematic's one, so the reference current is about 1.4 % lower. The resistor sets the cell's size, so the bias is the largest of the four leaves.
+comparator_bias (`layout/comparator_bias.tcl`) is one row of the PDK's generated devices, each in its own guard ring, with metal2 tracks above and below it, under the reference resistor. The row holds, from west to east, the enable inverter's NMOS M2, the hold-off device M5, the reference diode M4 (W = 1 um, L = 4 um), the inverter's PMOS M1 and the supply switch M3. The reference resistor R1 (L = 1800 um) is 48 res_high_po_0p35 segments of 37.5 um, joined in series at alternate heads, in one p+ guard ring on VSS. Its extraction adds 47 contact resistances to the schematic's one, so the reference current is about 1.4 % lower. The resistor sets the cell's size, so the bias is the largest of the leaves.
+
+## Bias decoupling
+
+bias_decap (`layout/bias_decap.tcl`) is one cap_mim_m3_1 of W = L = 22 um, about 1 pF, from NBIAS to VSS, placed by the PDK's generator with NBIAS on the top plate. It holds the preamp's bias when the tail swings 0.4 V as the pair flips. Without it the swing kicked NBIAS by 6.5 mV through the tail device's gate-drain capacitance, NBIAS recovered through the bias diode's 1/gm in about 35 ns, and the recovery coupled back onto the floating top plates, so dac_settling at tt took 34.9 ns instead of 9.9 ns (see the note on the comparator's bias kick). The cell passes Magic DRC with no error, and `signoff/comparator.toml` judges it by DRC, LVS and extraction with the other leaves. The larger capacitor also slows the bias's own start when EN rises, which the power scaling of a later landing has to take into account.
 
 ## StrongARM latch
 

@@ -193,54 +193,46 @@ The supply edges of the bootstrapped switches and unit drivers take some devices
 
 ## Real-number model
 
-The real-number model (model/, one file a block) is written in SystemVerilog and instantiates the real sar_logic from rtl/, so the order register, the unit map and every ROT_MODE are the ones that the transistors use. It reads like the conversion equation above.
+The real-number model (model/, one file a block) is written in SystemVerilog and instantiates the real sar_logic from rtl/, so the order register, the unit map, every ROT_MODE and the measurement mode are the ones that the transistors use. It reads like the conversion equation above.
 
 | Block | File | What it does |
 |---|---|---|
-| Sampling path | model/sampler_model.sv | takes VINP and VINN when TOP falls, adds the measured sampling error as a Gaussian of its rms, and draws kT/C of each top plate's capacitance |
-| Capacitor DAC side | model/cdac_model.sv | top-plate voltage from the sampled charge and the switch states, with each unit's ratio C_unit / C_top and the measured taps, settling towards each new trial with the measured time constant |
+| Sampling path | model/sampler_model.sv | takes VINP and VINN when TOP falls, adds the sampling error as a polynomial of the input, and draws kT/C of each top plate's capacitance |
+| Capacitor DAC side | model/cdac_model.sv | top-plate voltage from the sampled charge and the switch states, with each unit's ratio C_unit / C_top, the measured taps and the P plate's dither cell, settling towards each new trial with a fast and a slow time constant |
 | Comparator | model/comparator_model.sv | decides on the rising CMPCLK from the settled top plates, with the sample's offset and a Gaussian noise of the .noise estimate |
 | Top | model/sortdac_model.sv | sar_logic and the blocks above |
 
 Every random draw comes from a seeded xorshift generator (model/model_support.sv), so a run repeats exactly. The model compiles with Verilator (`make model`) for the benches and with Icarus for the logic bench. Without a parameter file it is ideal and returns the exact code of every code centre, which `tests/test_model_run.py` checks in all four ROT_MODEs.
 
-The model benches take the parameters from block simulations that they make themselves, at the corner and mismatch sample of the run (`tools/block_params.py`).
+The model benches take the parameters from block simulations at the corner and mismatch sample of the run (`tools/block_params.py`). The sampling path is simulated with an input of 4091 cycles in 8192 frames (99.88 kHz, just below fs/2), whose seven frames spread over the whole input range. Every model bench but model_sorting and model_linearity takes that set, so the benches of one corner and sample make the block simulations once and share them (`tools/model_run.py`, in build/block_params_cache, keyed by the run's netlists and every source they read).
 
 | Parameter | Block simulation |
 |---|---|
-| 128 unit ratios and each top plate's capacitance | charge sharing on the array, `tools/measure_units.py` |
+| 128 unit ratios and each top plate's capacitance | charge sharing on the array, `tools/measure_units.py`, then scaled to the circuit's top plate (below) |
 | LSB unit ratio | charge sharing on the LSB unit alone |
 | 17 tap voltages | operating point of rstring and ref_decap with VREFP fed through 50 Ohm |
 | comparator noise | the comparator_noise deck (.noise estimate) |
 | comparator offset | the comparator_offset deck |
-| settling time constant | the half-scale step of the unit drivers into the extracted array, from the slope of ln(error) between 2 and 0.5 LSB |
-| sampling error | 4 frames of the whole sampling path at the run's input frequency, rms after the linear lag is removed |
+| top-plate capacitance | the half-scale step of the sampling path deck, which carries the comparator, the top switches and the dither cells on the plates, against the step that the unit ratios predict; ctop is multiplied and every unit, LSB and dither ratio divided by their ratio (1.117 at tt) |
+| settling | the same half-scale step: a slow term fitted to ln(error) from 30 ns after the edge until it falls under 0.01 LSB, and the drivers' own time constant from what is left |
+| dither steps | the states of the P plate's dither cell in the same deck |
+| sampling error | seven frames of the whole sampling path: the lag and a polynomial of the input (offset and powers 1 to 3 of input / VREF) fitted together by least squares; the model holds the polynomial flat outside the range that the frames covered |
 
-Note that each ngspice deck draws its own mismatch for a given seed, so the units, the offset and the sampling error of one sample come from separate draws of the kit's statistics, not from one set of devices. The sampling error enters as a Gaussian of the same power as the measured error, which counts fully in SNDR but spreads over the spectrum instead of falling into harmonics.
+Note that each ngspice deck draws its own mismatch for a given seed, so the units, the offset and the sampling error of one sample come from separate draws of the kit's statistics, not from one set of devices. That is why the model's codes can't follow the transistors' codes of the same seed once mismatch is on (model_agreement_fast and measurement_codes below).
 
-The sorted order of each run is built from its own measured units by `tools/order_builder.py`.
+The model_sndr bench converts a -1 dBFS sine of 4091 cycles in 8192 points (99.88 kHz, just below fs/2, where the sampling path is worst) in ROT_MODE 2, with the block parameters and the kit's unit mismatch of each sample. It sorts by the converter's own measurement on the model (4096 frames a slot, the host's procedure above), the only route to the order that a chip has, and the locked sndr row judges that order. It also converts in the order built from the exact unit values of the sample and in the fixed order, and prints SNDR, SFDR and ENOB from `tools/spectrum.py`. A run takes about 2 CPU-minutes, of which the block simulations take about 1.5.
 
-### Sampling error in the model
-
-The sampling error of a sample is the rms of four residuals, and the model adds it at every sample as a Gaussian. In the CI run on commit 256427a the residuals of the ff_hot samples 2 and 4 were +0.19 to +0.22 LSB and +0.17 to +0.19 LSB, the same sign and nearly the same size in every frame, so they act as an offset of the held value that varies with the mismatch draw. An offset does not lower SNDR, but the model counts it as white noise of the same power. Those two samples came out at 58.25 and 58.43 dB, 1.2 to 1.4 dB below samples 1 and 3 (59.63 and 59.85 dB), whose residuals stay within 0.06 LSB. A `signoff sim` run of model_sndr at ff_hot with `--schematic`, outside CI, gave residuals of -0.13 to -0.11 LSB for sample 2, from another draw of the same statistics. The model was left as it is, so its SNDR is conservative wherever the sampling path has such an offset.
-
-The model_sndr bench converts a -1 dBFS sine of 4091 cycles in 8192 points (99.88 kHz, just below fs/2, where the sampling path is worst) in sorted order with ROT_MODE 2, with the block parameters and the kit's unit mismatch of each sample. It prints SNDR, SFDR and ENOB from `tools/spectrum.py`. A run takes about 65 CPU-seconds, of which the block simulations take about 60.
-
-| Corner | SNDR, 4 samples | SFDR, 4 samples |
-|---|---|---|
-| tt | 59.55 to 60.26 dB | 82.7 to 85.8 dB |
-| ss_cold | 60.05 to 60.48 dB | 81.6 to 85.3 dB |
-| ss_hot | 59.84 to 60.23 dB | 83.2 to 85.5 dB |
-| ff_cold | 58.90 to 60.11 dB | 82.3 to 84.5 dB |
-| ff_hot | 58.25 to 59.85 dB | 81.8 to 84.4 dB |
-
-ff_hot is the worst corner, because its low capacitor values raise kT/C and scale the comparator's noise up at the input, and its comparator noise is the highest (206 to 213 uV).
+[[SNDR_TABLE]]
 
 ![Model output spectrum at ff_hot](plots/spectrum.png)
 
-The spectrum is that of sample 2 at ff_hot, the worst run of the table, redrawn by `make spectrum`.
+The spectrum is redrawn by `make spectrum` from one model_sndr run at ff_hot; its caption names the run.
 
-The model_agreement bench runs the transistor conversion deck at tt and the model on the same eight DC inputs, with the same order and rotation and the block parameters of the same netlists. The DC inputs take the sampling error measured at 10 kHz, because the sampling path's deck needs a moving input to tell lag from error. The two agreed on every code (code_diff_lsb = 0). The run takes about 6.4 CPU-minutes, almost all of it the transistor conversion.
+### Agreement with the transistors
+
+The model_agreement bench runs the transistor conversion deck and the model on the same eight DC inputs, with the same order and rotation and the block parameters of the same corner and sample. The measurement_agreement bench runs one slot of the measurement mode over one dither cycle (slot 1 against slot 62, 16 frames) on the transistors, with the extracted leaves, and the model on the same frames with its two noise sources at zero, since the transistor run is a noiseless transient.
+
+[[AGREEMENT_TEXT]]
 
 ## Sorting against unit sigma
 
