@@ -13,29 +13,30 @@ CLK, RST_N, EN, ROT_MODE, ORD_* --> [sar_logic: sar_ctrl, order_reg, unit_map] -
 
 ## Results
 
-The sortdac datasheet in doc/ is the user guide, with every row, its corner and source, the model's sweeps and the logic's figures. Every figure below is from the CI run on commit 256427a (`.ci/run` on a clean clone, 46.7 minutes of wall time and 283 CPU-minutes on 8 cores), in which all four configurations ended SIGNOFF PASS: `signoff/sortdac.toml` with all 24 rows and the power goal, `signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml`. Seven leaves are drawn and simulated as extracted (capacitance only) in every bench: cdac_array, the four comparator leaves, bootstrap_switch and top_switch. The unit drivers, the string, the tap muxes and ref_decap are simulated as netlisted from xschem, with estimated wire loads. Mismatch is off unless samples are given. "Model" marks the real-number model, whose parameters come from block simulations at the same corner.
+The sortdac datasheet in doc/ is the user guide, with every row, its corner and source, the measurement mode, the model's sweeps and the logic's figures. Every figure below is from the CI run on commit 01bc28e (`.ci/run` on a clean clone, 31 minutes 55 seconds of wall time and 238 CPU-minutes on 8 cores). `signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml` ended SIGNOFF PASS. `signoff/sortdac.toml` ended SIGNOFF OPEN: every row of the specification and the power goal are met, and two of the project's rows, both comparing the model's codes with the transistors' under a mismatch sample, are unmet and listed in `signoff/pending`. The run was 1 minute 55 seconds over CI's budget of 30 minutes, which `signoff/pending` also lists; the datasheet's section Runs and their time says where the time goes. Eight leaves are drawn and simulated as extracted (capacitance only) in every bench: cdac_array, the five comparator leaves (preamp, comparator_bias, bias_decap, strongarm, sr_latch), bootstrap_switch and top_switch. The unit drivers, the string, the tap muxes, the dither cells and ref_decap are simulated as netlisted from xschem, with estimated wire loads. Mismatch is off unless samples are given. "Model" marks the real-number model, whose parameters come from block simulations at the same corner and sample.
 
 | Row | Limit | Figure | Bench and corner | Source |
 |---|---|---|---|---|
 | comparator_noise | at most 400 uV | 207 uV (worst; 123 to 207 uV) | comparator_noise at every corner (estimate from .noise) | extracted comparator |
-| comparator_offset | sigma at most 6 mV | 2.61 mV | comparator_offset at tt, 30 seeded samples | extracted comparator |
+| comparator_offset | sigma at most 6 mV | 3.06 mV | comparator_offset at tt, 30 seeded samples | extracted comparator |
 | comparator_decision | at most 15 ns | 1.06 ns | comparator_decision at ss_cold | extracted comparator |
-| dac_settling | at most 60 ns | 14.2 ns | dac_settling at ss_hot, 13.2 ns in `signoff/cdac_array.toml` | extracted leaves |
+| dac_settling | at most 60 ns | 17.1 ns | dac_settling at ss_hot, 15.9 ns in `signoff/cdac_array.toml` | extracted leaves |
 | conversion_typical | at most 2 LSB | 0 LSB | conversion at tt | transistors, extracted leaves |
 | conversion | at most 2 LSB | 1 LSB at ff_cold and ff_hot, 0 LSB at the other corners | conversion at every corner | transistors, extracted leaves |
-| sndr | at least 58 dB | 58.25 dB (worst; 58.25 to 60.48 dB) | model_sndr at every corner, 4 seeded samples each | model |
+| sndr | at least 58 dB | 59.29 dB (worst; 59.29 to 60.35 dB) | model_sndr at every corner, 4 seeded samples each, order from the model's own measurement | model |
 | power | at most 100 uW | 24.0 uW | power at tt | transistors, extracted leaves |
 | model_agreement | at most 1 LSB | 0 LSB | model_agreement at tt | model and transistors |
 | sorting_sfdr_gain (stretch) | at least 6 dB | 13.7 dB | model_sorting at tt, 200 unit sets at 1 % | model |
-| sorting_sfdr_spread (stretch) | at most 0.5 | 0.194 | model_sorting at tt | model |
+| sorting_sfdr_spread (stretch) | at most 0.5 | 0.198 | model_sorting at tt | model |
 | logic_bench | 0 failures | 0 | logic_bench (Icarus) | logic |
 | logic_reset | 0 unknown outputs | 0 | logic_reset (Icarus) | logic |
 | logic_route | 0 violations | 0 | logic_flow | routed logic |
-| logic_setup_slack | at least 0 ns | 86.2 ns | logic_flow, slow and fast, 5 % derate | routed logic |
-| logic_hold_slack | at least 0 ns | 0.158 ns | logic_flow, slow and fast, 5 % derate | routed logic |
-| power goal (power plus logic_power) | at most 100 uW | 43.3 uW | power and logic_flow at tt | transistors and routed logic |
-| sndr_typical (project row) | at least 58 dB | 59.55 dB (worst) | model_sndr at tt, 2 samples | model |
-| logic_power (project row) | at most 75 uW | 19.3 uW | logic_flow at tt | routed logic |
+| logic_setup_slack | at least 0 ns | 83.4 ns | logic_flow, slow and fast, 5 % derate | routed logic |
+| logic_hold_slack | at least 0 ns | 0.160 ns | logic_flow, slow and fast, 5 % derate | routed logic |
+| power goal (power plus logic_power) | at most 100 uW | 48.1 uW | power and logic_flow at tt | transistors and routed logic |
+| sndr_typical (project row) | at least 58 dB | 59.95 dB (worst) | model_sndr at tt, 2 samples | model |
+| logic_power (project row) | at most 75 uW | 24.1 uW | logic_flow at tt, MEAS low | routed logic |
+| dac_settling_corners (project row) | at most 60 ns | 17.1 ns (worst; 5.7 to 17.1 ns) | dac_settling at every corner | extracted leaves |
 | sampling_error (project row) | at most 0.25 LSB | 0.062 LSB (worst; 0.042 to 0.062 LSB) | sampling_error (10 kHz) at every corner | transistors, extracted leaves |
 | sampling_nyquist (project row) | at most 0.25 LSB | 0.071 LSB (worst; 0.047 to 0.071 LSB) | sampling_nyquist (93.3 kHz) at every corner | transistors, extracted leaves |
 | tap_settling (project row) | at most 60 ns | 8.3 ns (worst; 4.6 to 8.3 ns) | tap_settling at every corner | schematic string and tap muxes, extracted switches and comparator |
@@ -43,27 +44,35 @@ The sortdac datasheet in doc/ is the user guide, with every row, its corner and 
 | comparator_tail_headroom (project row) | at least 50 mV | 178 mV (least; 178 to 363 mV) | comparator_headroom at every corner, common mode 0.65, 0.75 and 0.85 V | extracted comparator |
 | comparator_noise_common_mode (project row) | at most 400 uV | 207 uV (worst) | comparator_noise at every corner, common mode 0.65 and 0.85 V | extracted comparator |
 | comparator_decision_common_mode (project row) | at most 15 ns | 1.07 ns (worst) | comparator_decision at every corner, common mode 0.65 and 0.85 V | extracted comparator |
-| comparator_offset_extremes (project row) | sigma at most 6 mV | 2.72 mV (worst) | comparator_offset at ss_cold and ff_hot, 10 seeded samples each | extracted comparator |
-| sampling_nyquist in `signoff/sampling_switch.toml` (project row) | at most 0.25 LSB | 0.067 LSB (worst) | sampling_nyquist at tt, ss_hot and ff_cold | extracted switches, other blocks on their schematics |
-| DRC, LVS of the seven drawn leaves | zero errors, a match | zero errors, every leaf matched | `signoff/cdac_array.toml`, `signoff/comparator.toml`, `signoff/sampling_switch.toml` (Magic and KLayout DRC) | drawn leaves |
+| comparator_offset_extremes (project row) | sigma at most 6 mV | 4.38 mV (worst) | comparator_offset at ss_cold and ff_hot, 10 seeded samples each | extracted comparator |
+| dither_gap (project row) | at most 0.15 LSB | 0.130 LSB (worst; 0.126 to 0.130 LSB) | dither_steps at every corner | dither cell on the schematic, extracted array and comparator |
+| slot_error (project row) | at most 0.25 slot sigma | 0.144 (worst; 0.100 to 0.144) | model_self_measure at tt, ss_cold and ff_hot, 2 seeded samples each | model |
+| measurement_frames (project row) | at most 1,048,576 | 258,048 | model_self_measure, the same runs | model |
+| self_sort_gain (project row) | at least 0.9 | 1.014 | model_sorting at tt, 50 unit sets at 1 % | model |
+| measurement_agreement (project row) | at most 0.25 LSB | 0 LSB | measurement_agreement at tt, 2 seeded samples | model and transistors |
+| measurement_codes (project row, unmet) | at most 1 LSB | 5 LSB (3 and 5 LSB) | measurement_agreement at tt, 2 seeded samples | model and transistors |
+| model_agreement_fast (project row, unmet) | at most 1 LSB | 6 LSB (3 to 6 LSB) | model_agreement at ff_cold and ff_hot, 2 seeded samples each | model and transistors |
+| sampling_nyquist in `signoff/sampling_switch.toml` (project row) | at most 0.25 LSB | 0.068 LSB (worst) | sampling_nyquist at tt, ss_hot and ff_cold | extracted switches, other blocks on their schematics |
+| DRC, LVS of the eight drawn leaves | zero errors, a match | zero errors, every leaf matched | `signoff/cdac_array.toml`, `signoff/comparator.toml`, `signoff/sampling_switch.toml` (Magic and KLayout DRC) | drawn leaves |
 
-All four planted faults were caught in that run: the preamp's tail length by comparator_tail_headroom (-113 mV at ff_hot), its load length by sndr_typical (56.95 dB), the rotation sign in unit_map by logic_bench (8 failures) and the plate spacing of the array by Magic's DRC. Both preamp faults now make the same slip in the schematic and in the preamp's layout script, so the drawn cell still matches its schematic and the slip reaches the extracted netlist.
+All four planted faults were caught in that run: the preamp's tail length by comparator_tail_headroom, its load length by sndr_typical, the rotation sign in unit_map and a dither step sequence that slices the wrong bits of the frame count by logic_bench, and the plate spacing of the array by Magic's DRC.
 
-The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold and ff_hot. The LSB unit of the drawn array is about 1 % heavier than an MSB unit, which the model's linearity run shows as a DNL of about -0.4 LSB at every 16th code (see the note on the LSB unit's top-plate coupling). The power row covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice, so its power comes from the routed block.
+The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation, MEAS low. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold and ff_hot. The LSB unit of the drawn array is about 1 % heavier than an MSB unit, which the model's linearity run shows as a DNL of about -0.4 LSB at every 16th code (see the note on the LSB unit's top-plate coupling). The power row covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice, so its power comes from the routed block.
 
-The sndr row's worst figure fell from 59.08 dB to 58.25 dB with the drawn leaves. The block simulations of that sample (ff_hot, seed 2) put a sampling error of 0.21 LSB rms into the model, almost all of it a residual of the same sign in every frame, which the model adds as a random error at each sample (see Sampling error in the model, in the datasheet). The row is met at every corner and sample.
+The sndr row now judges the order that the model measures for itself in its measurement mode, the only route to the order that a chip has; model_sndr also prints the SNDR in the order from exact unit values and in the fixed order (datasheet, Real-number model). The model carries the sampling error as a polynomial of the input and the settling's slow tail, and takes its top-plate capacitance from the circuit.
 
-| Drawn leaf | Area | Extracted wiring | Layout page |
-|---|---|---|---|
-| cdac_array | 1168 um² | 143.5 fF | Capacitor array layout |
-| preamp | 1654 um² | 53.7 fF | Comparator layout |
-| comparator_bias | 2141 um² | 53.6 fF | Comparator layout |
-| strongarm | 98 um² | 15.2 fF | StrongARM latch layout |
-| sr_latch | 519 um² | 51.2 fF | Comparator layout |
-| bootstrap_switch | 1873 um² | 207.2 fF | Sampling switch layout |
-| top_switch | 102 um² | 12.2 fF | Sampling switch layout |
+| Drawn leaf | Area | Layout page |
+|---|---|---|
+| cdac_array | 1168 um² | Capacitor array layout |
+| preamp | 1654 um² | Comparator layout |
+| comparator_bias | 2141 um² | Comparator layout |
+| bias_decap | 534 um² | Comparator layout |
+| strongarm | 98 um² | StrongARM latch layout |
+| sr_latch | 519 um² | Comparator layout |
+| bootstrap_switch | 1873 um² | Sampling switch layout |
+| top_switch | 102 um² | Sampling switch layout |
 
-The areas and wiring are from the same CI run. The runs at the crossings of the corners, the comparator's noise estimate and the reference pins are described in doc/, and the crossings were run before the leaves were drawn.
+The areas are from the same CI run. The runs at the crossings of the corners, the comparator's noise estimate and the reference pins are described in doc/, and the crossings were run before the leaves were drawn.
 
 ## Use
 
@@ -85,7 +94,7 @@ Run the model's longer records, which CI does not run, and redraw their plots in
 
 | Target | What it runs | Time |
 |---|---|---|
-| `make sweep` | unit sigma 0.1 to 1 %, 200 unit sets each, sorted against fixed order, at tt | about 8 minutes |
+| `make sweep` | unit sigma 0.1 to 1 %, 200 unit sets each, sorted against fixed order, at tt, and at 1 % also sorted by the model's own measurement | {SWEEP_TIME} |
 | `make linearity` | INL and DNL by code density at ff_hot, sorted against fixed order, 2 mismatch samples | about 1.5 minutes |
 | `make spectrum` | the model_sndr bench at ff_hot, 2 samples, and the spectrum of sample 2 | about 1 minute |
 
@@ -166,7 +175,7 @@ In SPICE the converter is `sortdac` in `design/sortdac.spice`, with `sortdac_ana
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells and the SPICE levels above them |
-| layout/ | Magic scripts of the drawn leaves (cdac_array, the four comparator leaves, bootstrap_switch and top_switch) and the device-row procedures that three of them share |
+| layout/ | Magic scripts of the drawn leaves (cdac_array, the five comparator leaves, bootstrap_switch and top_switch) and the device-row procedures that three of them share |
 | rtl/ | sar_logic and its d_cosim wrapper |
 | model/ | real-number SystemVerilog model of the converter, one file a block |
 | flow/ | OpenROAD flow configuration, constraints, scripts and clock gate of sar_logic |

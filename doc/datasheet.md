@@ -10,16 +10,17 @@ sortdac is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on SKY130 fo
 | Sample rate | 200 kS/s with a 3.2 MHz clock, 16 cycles a frame | |
 | Full scale | plus or minus 1.5 V differential, VREF = 1.5 V | |
 | Supply | 1.62 to 1.98 V, -20 to 85 C | |
-| SNDR, -1 dBFS at 99.9 kHz | 58.3 dB at the worst corner and sample (ff_hot), 59.5 to 60.3 dB at tt | model |
-| SFDR, -1 dBFS at 99.9 kHz | 81.6 dB at the worst corner and sample (ss_cold) | model |
+| SNDR, -1 dBFS at 99.9 kHz | 59.3 dB at the worst corner and sample (ff_hot), 59.8 to 60.1 dB at tt, in the order that the converter measures for itself | model |
+| SFDR, -1 dBFS at 99.9 kHz | 81.3 dB at the worst corner and sample (ff_cold) | model |
 | Power, supply and reference | 24.0 uW at tt | transistors, extracted leaves |
-| Logic power | 19.3 uW at tt | routed and extracted logic |
+| Logic power | 24.1 uW at tt, MEAS low | routed and extracted logic |
 | Capacitor array | 33.5 um by 34.9 um a side | drawn |
-| Comparator leaves | 4,411 um² in all (preamp 1,654, bias 2,141, StrongARM 98, SR latch 519) | drawn |
+| Comparator leaves | 4,946 um² in all (preamp 1,654, bias 2,141, bias decoupling 534, StrongARM 98, SR latch 519) | drawn |
+| Slot measurement | 258,048 frames, 1.3 s at 200 kS/s, slot sums to 0.10 to 0.14 of their sigma | model |
 | Sampling switches | 1,873 um² (bootstrapped switch) and 102 um² (top-plate switch) a side | drawn |
-| Logic | 296.5 um by 296.5 um, 4,943 cells | routed |
+| Logic | 5,955 cells after synthesis, 40 % core utilisation | routed |
 
-Every figure in this datasheet names the run that made it. Unless stated otherwise it is from the CI run on commit 256427a (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for all four configurations, with every row of the specification met, the power goal held and every planted fault caught. In that run seven leaves were simulated as drawn and extracted (capacitance only): the capacitor array, the four comparator leaves and the two sampling switches. The unit drivers, the string, the tap muxes and ref_decap were simulated as netlisted from xschem, with estimated wire loads. "Model" marks a figure of the real-number model, whose parameters come from block simulations of the same kind at the same corner.
+Every figure in this datasheet names the run that made it. Unless stated otherwise it is from the CI run on commit 01bc28e (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for the three block configurations and SIGNOFF OPEN for the converter: every row of the specification met, the power goal held, every planted fault caught, and two of the project's rows unmet and listed in `signoff/pending` (see Performance). In that run eight leaves were simulated as drawn and extracted (capacitance only): the capacitor array, the five comparator leaves and the two sampling switches. The unit drivers, the string, the tap muxes, the dither cells and ref_decap were simulated as netlisted from xschem, with estimated wire loads. "Model" marks a figure of the real-number model, whose parameters come from block simulations of the same kind at the same corner and sample.
 
 ## Operation
 
@@ -147,47 +148,57 @@ The groups rotate from frame to frame as in Fig. 6. The macro also offers the ps
 
 ## Performance
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with high resistor and capacitor values at ss and low values at ff. Mismatch is off unless samples are given. The figures are from the CI run on commit 256427a.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with high resistor and capacitor values at ss and low values at ff. Mismatch is off unless samples are given. The figures are from the CI run on commit 01bc28e.
 
 | Row | Limit | Figure | Corners or samples | Source |
 |---|---|---|---|---|
 | comparator_noise | at most 400 uV | 207 uV worst (123 to 207 uV) | all five, .noise estimate | extracted comparator |
-| comparator_offset | sigma at most 6 mV | 2.61 mV | tt, 30 samples | extracted comparator |
+| comparator_offset | sigma at most 6 mV | 3.06 mV | tt, 30 samples | extracted comparator |
 | comparator_decision | at most 15 ns | 1.06 ns | ss_cold, 1 mV overdrive | extracted comparator |
-| dac_settling | at most 60 ns | 14.2 ns | ss_hot | extracted leaves, drivers on the schematic |
+| dac_settling | at most 60 ns | 17.1 ns | ss_hot | extracted leaves, drivers on the schematic |
 | conversion_typical | at most 2 LSB | 0 LSB | tt | transistors, extracted leaves |
 | conversion | at most 2 LSB | 1 LSB at ff_cold and ff_hot, 0 LSB elsewhere | all five | transistors, extracted leaves |
-| sndr | at least 58 dB | 58.25 dB worst (58.25 to 60.48 dB) | all five, 4 samples each | model |
+| sndr | at least 58 dB | 59.29 dB worst (59.29 to 60.35 dB) | all five, 4 samples each, order from the model's own measurement | model |
 | power | at most 100 uW | 24.0 uW | tt | transistors, extracted leaves |
 | model_agreement | at most 1 LSB | 0 LSB | tt | model against transistors |
 | sorting_sfdr_gain (stretch) | at least 6 dB | 13.7 dB | tt, 200 unit sets at 1 % | model |
-| sorting_sfdr_spread (stretch) | at most 0.5 | 0.194 | tt, 200 unit sets at 1 % | model |
-| logic_bench | 0 failures | 0 | | logic around the ideal model, Icarus |
+| sorting_sfdr_spread (stretch) | at most 0.5 | 0.198 | tt, 200 unit sets at 1 % | model |
+| logic_bench | 0 failures | 0 (24 cases) | | logic around the ideal model, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | logic, Icarus |
 | logic_route | 0 violations | 0 | | routed logic |
-| logic_setup_slack | at least 0 ns | 86.2 ns | slow and fast, 5 % derate | routed and extracted logic |
-| logic_hold_slack | at least 0 ns | 0.158 ns | slow and fast, 5 % derate | routed and extracted logic |
-| power goal: power plus logic_power | at most 100 uW | 43.3 uW | tt | transistors and routed logic |
+| logic_setup_slack | at least 0 ns | 83.4 ns | slow and fast, 5 % derate | routed and extracted logic |
+| logic_hold_slack | at least 0 ns | 0.160 ns | slow and fast, 5 % derate | routed and extracted logic |
+| power goal: power plus logic_power | at most 100 uW | 48.1 uW | tt | transistors and routed logic |
 
-The project adds rows of its own, all met in the same run.
+The project adds rows of its own. Two of them are unmet and stand in `signoff/pending`, so `signoff run signoff/sortdac.toml` ends SIGNOFF OPEN.
 
 | Row | Limit | Figure | Corners or samples | Source |
 |---|---|---|---|---|
-| sndr_typical | at least 58 dB | 59.55 dB worst | tt, 2 samples | model |
-| logic_power | at most 75 uW | 19.3 uW | tt | routed and extracted logic |
-| sampling_error, 10 kHz | at most 0.25 LSB | 0.062 LSB worst | all five | transistors, extracted leaves |
-| sampling_nyquist, 93.3 kHz | at most 0.25 LSB | 0.071 LSB worst | all five | transistors, extracted leaves |
-| sampling_nyquist in `signoff/sampling_switch.toml` | at most 0.25 LSB | 0.067 LSB worst | tt, ss_hot and ff_cold | extracted switches, other blocks on their schematics |
+| sndr_typical | at least 58 dB | 59.95 dB worst | tt, 2 samples | model |
+| logic_power | at most 75 uW | 24.1 uW | tt, MEAS low | routed and extracted logic |
+| dac_settling_corners | at most 60 ns | 17.1 ns worst (5.7 to 17.1 ns) | all five | extracted leaves, drivers on the schematic |
+| sampling_error, 10 kHz | at most 0.25 LSB | 0.062 LSB worst (0.042 to 0.062 LSB) | all five | transistors, extracted leaves |
+| sampling_nyquist, 93.3 kHz | at most 0.25 LSB | 0.071 LSB worst (0.047 to 0.071 LSB) | all five | transistors, extracted leaves |
+| sampling_nyquist in `signoff/sampling_switch.toml` | at most 0.25 LSB | 0.068 LSB worst (0.050 to 0.068 LSB) | tt, ss_hot and ff_cold | extracted switches, other blocks on their schematics |
 | tap_settling | at most 60 ns | 8.3 ns worst | all five | string and tap muxes on the schematic |
 | unit_measurement | at most 0.02 % | 1.8e-6 % | tt, 2 samples | extracted array |
 | comparator_tail_headroom | at least 50 mV | 178 mV least | all five, common mode 0.65, 0.75 and 0.85 V | extracted comparator |
 | comparator_noise_common_mode | at most 400 uV | 207 uV worst | all five, common mode 0.65 and 0.85 V | extracted comparator |
 | comparator_decision_common_mode | at most 15 ns | 1.07 ns worst | all five, common mode 0.65 and 0.85 V | extracted comparator |
-| comparator_offset_extremes | sigma at most 6 mV | 2.72 mV worst | ss_cold and ff_hot, 10 samples each | extracted comparator |
+| comparator_offset_extremes | sigma at most 6 mV | 4.38 mV worst | ss_cold and ff_hot, 10 samples each | extracted comparator |
+| dither_gap | at most 0.15 LSB | 0.130 LSB worst (0.126 to 0.130 LSB) | all five | dither cell, string and tap mux on the schematic, extracted array and comparator |
+| slot_error | at most 0.25 slot sigma | 0.144 worst (0.100 to 0.144) | tt, ss_cold and ff_hot, 2 samples each | model |
+| measurement_frames | at most 1,048,576 | 258,048 | tt, ss_cold and ff_hot, 2 samples each | model |
+| self_sort_gain | at least 0.9 | 1.014 (12.6 dB of gain against 13.7 dB from exact values) | tt, 50 unit sets at 1 % | model |
+| measurement_agreement | at most 0.25 LSB | 0 LSB | tt, 2 samples | model against transistors |
+| measurement_codes (unmet) | at most 1 LSB | 3 and 5 LSB | tt, 2 samples | model against transistors |
+| model_agreement_fast (unmet) | at most 1 LSB | 3 to 6 LSB | ff_cold and ff_hot, 2 samples each | model against transistors |
 
-The seven drawn leaves pass Magic and KLayout DRC with no error and match their schematics in LVS (`signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml`). comparator_decision through the extracted comparator alone gives the same 1.06 ns at ss_cold in `signoff/comparator.toml`, and dac_settling with only the array extracted gives 13.2 ns at ss_hot in `signoff/cdac_array.toml`.
+The drawn leaves pass Magic and KLayout DRC with no error and match their schematics in LVS (`signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml`, each of which ended SIGNOFF PASS). comparator_decision through the extracted comparator alone gives the same 1.06 ns at ss_cold in `signoff/comparator.toml`, and dac_settling with only the array extracted gives 15.9 ns at ss_hot in `signoff/cdac_array.toml`.
 
-The conversion rows write a sorted order built from the project's own unit set, read all 64 entries back, check the unit switches of the first trial, and convert the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 in ROT_MODE 2. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold and ff_hot, which comes from the LSB unit's excess described under Linearity. The power figure covers the transistors only, because the logic runs through d_cosim and draws nothing in ngspice. The logic's power comes from the routed block instead, and the goal adds the two.
+The conversion rows write a sorted order built from the project's own unit set, read all 64 entries back, check the unit switches of the first trial, and convert the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 in ROT_MODE 2, with MEAS low and both dither cells parked. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold and ff_hot, which comes from the LSB unit's excess described under Linearity. The power figure covers the transistors only, because the logic runs through d_cosim and draws nothing in ngspice. The logic's power comes from the routed block instead, and the goal adds the two.
+
+The two unmet rows compare the model's codes with the transistors' codes under a mismatch sample. The codes differ by the same few LSB in every frame or input, while with mismatch off the model and the transistors agree on every code (model_agreement at tt, and at ff_hot in a `signoff sim` run outside CI), and the measured slot values, which cancel the offset, agree exactly (measurement_agreement). The model takes its comparator offset from the comparator_offset deck, and each ngspice deck draws its own mismatch, so the model's offset is not that of the comparator in the converter deck. Holding these rows needs block parameters drawn from the converter deck's own devices, which the block simulations do not do yet.
 
 The supply edges of the bootstrapped switches and unit drivers take some devices 0.1 to 0.2 V above VDD for 50 to 300 ps, and the boot capacitor's bottom plate dips to -0.3 V at the start of tracking. The static states are within rating. This stays open in the project's list.
 
@@ -222,7 +233,17 @@ Note that each ngspice deck draws its own mismatch for a given seed, so the unit
 
 The model_sndr bench converts a -1 dBFS sine of 4091 cycles in 8192 points (99.88 kHz, just below fs/2, where the sampling path is worst) in ROT_MODE 2, with the block parameters and the kit's unit mismatch of each sample. It sorts by the converter's own measurement on the model (4096 frames a slot, the host's procedure above), the only route to the order that a chip has, and the locked sndr row judges that order. It also converts in the order built from the exact unit values of the sample and in the fixed order, and prints SNDR, SFDR and ENOB from `tools/spectrum.py`. A run takes about 2 CPU-minutes, of which the block simulations take about 1.5.
 
-[[SNDR_TABLE]]
+The figures below are from the model, in the CI run on commit 01bc28e: the SNDR in the order that the model measures for itself, in the order built from the sample's exact unit values, and in the fixed order, and the SFDR in the measured order.
+
+| Corner | SNDR, measured order | SNDR, exact order | SNDR, fixed order | SFDR, measured order |
+|---|---|---|---|---|
+| tt | 59.83 to 60.09 dB | 59.85 to 60.12 dB | 58.58 to 59.87 dB | 81.79 to 85.14 dB |
+| ss_cold | 60.15 to 60.35 dB | 60.15 to 60.38 dB | 59.17 to 60.21 dB | 84.25 to 85.27 dB |
+| ss_hot | 59.88 to 60.17 dB | 59.94 to 60.19 dB | 58.87 to 60.04 dB | 83.01 to 85.03 dB |
+| ff_cold | 59.62 to 59.96 dB | 59.69 to 59.99 dB | 58.10 to 59.65 dB | 81.25 to 83.98 dB |
+| ff_hot | 59.29 to 59.70 dB | 59.33 to 59.75 dB | 58.03 to 59.42 dB | 81.30 to 84.83 dB |
+
+The measured order loses at most 0.07 dB against the exact one at any corner and sample. ff_hot is the worst corner, because its low capacitor values raise kT/C and scale the comparator's noise up at the input, and its comparator noise is the highest (about 207 uV).
 
 ![Model output spectrum at ff_hot](plots/spectrum.png)
 
@@ -232,7 +253,9 @@ The spectrum is redrawn by `make spectrum` from one model_sndr run at ff_hot; it
 
 The model_agreement bench runs the transistor conversion deck and the model on the same eight DC inputs, with the same order and rotation and the block parameters of the same corner and sample. The measurement_agreement bench runs one slot of the measurement mode over one dither cycle (slot 1 against slot 62, 16 frames) on the transistors, with the extracted leaves, and the model on the same frames with its two noise sources at zero, since the transistor run is a noiseless transient.
 
-[[AGREEMENT_TEXT]]
+In the CI run on commit 01bc28e the model and the transistors agreed on all eight codes at tt with mismatch off (code_diff_lsb = 0). With mismatch on they did not: at ff_cold and ff_hot the codes differed by 3 to 6 LSB (model_agreement_fast), and in the measurement frames at tt by 3 and 5 LSB (measurement_codes), the same in every frame. The difference is the comparator offset, which the model takes from another deck's mismatch draw (see above). The slot value formed from the same 16 frames, which cancels the offset, was the same on the model and on the transistors in both samples (-0.125 LSB for sample 1, measurement_agreement = 0 LSB). A `signoff sim` run of model_agreement at ff_hot with mismatch off, outside CI on commit 2973576 with the block parameters of that landing, also agreed on every code, the 855 of the 854 input included.
+
+In the CI run a model_agreement run took 8.6 to 10.7 minutes and a measurement_agreement run 13.1 to 13.2 minutes, with every core busy, almost all of it the transistor deck; the block simulations are shared with model_sndr. The measurement deck (16 frames of 5 us and the order writes before them) took 10.2 CPU-minutes in a run outside CI, just over the 10 CPU-minutes planned for a deck of the whole converter; one slot over one dither cycle is the shortest run that covers every dither state, so it was not split further.
 
 ## Sorting against unit sigma
 
@@ -270,6 +293,43 @@ The published design reports 500 Monte Carlo runs of its 14-bit converter (High 
 
 In the fixed order the MSB mismatch shows as a step of about 0.8 LSB at mid-scale and as the large DNL there. Sorting and rotation remove it. Both orders keep a sawtooth with a period of 16 codes and a DNL of about -0.4 LSB at each step of k. It comes from the LSB unit, which is about 1 % heavier than an MSB unit in the drawn array, because its extra top-plate wiring adds to it (the block simulation measured 3.74 fF against 3.70 fF at ss_cold). The 16 taps then span slightly more than one MSB unit. The same excess made the transistor conversion return 855 for the 854 input at ff_cold.
 
+## Runs and their time
+
+`.ci/run` on a clean clone of commit 01bc28e took 31 minutes 55 seconds of wall time and 238 CPU-minutes on 8 cores. `make test` runs `signoff/sortdac.toml` on all eight cores and, beside it, the three block configurations one after another on two more. The budget for a CI run is 30 minutes of wall time, so this run was 1 minute 55 seconds over it, and the overrun stands in `signoff/pending`. The converter's configuration alone spent 29.4 minutes on its rows and 1.7 minutes on its planted faults, which signoff runs after the rows.
+
+signoff starts the runs of the specification's rows first, in file order, and then those of the project's rows, so `signoff/sortdac.toml` lists the project rows with the longest runs (measurement_agreement, model_agreement_fast, logic_power) first. The model benches of one corner and sample share their block simulations, so model_self_measure, measurement_agreement and model_agreement_fast take those that model_sndr makes.
+
+Wall time of each run in that CI run, with every core busy:
+
+| Bench | Runs | Minutes a run | Work |
+|---|---|---|---|
+| conversion | 5 | 9.8 to 10.4 | whole converter on transistors, order written and read back, 8 frames |
+| model_agreement | 5 | 8.6 to 10.7 | the conversion deck, then the model (block simulations shared with model_sndr at ff) |
+| measurement_agreement | 2 | 13.1 to 13.2 | whole converter on transistors, 16 measurement frames, then the model |
+| model_sndr | 20 | 1.6 to 2.8 | block simulations (about 1.5), the slot measurement and three conversions on the model |
+| sampling_nyquist | 5 | 3.4 to 3.8 | sampling path on transistors, 15 frames |
+| logic_flow | 1 | 10.1 | OpenROAD flow on two threads, timing and power |
+| sampling_error | 5 | 1.7 to 1.9 | sampling path on transistors, 7 frames |
+| power | 1 | 7.6 | whole converter on transistors, 8 frames |
+| model_sorting | 1 | 6.3 | 200 unit sets in five orders and 50 measured orders on the model |
+| comparator_offset | 50 | 0.1 to 0.2 | 12 short transients, mostly the kit's model loading |
+| dac_settling | 5 | 0.6 to 1.0 | half-scale step |
+| model_self_measure | 6 | 0.1 to 0.2 | the slot measurement on the model, block simulations shared with model_sndr |
+| every other bench | 71 | at most 0.8 | comparator, tap, dither, unit measurement and logic benches |
+
+The conversion-sized decks spend their steps at the clock edges. A profile of the conversion deck at tt (`rusage` and every time point written out, outside CI) found 19,036 accepted points, 37 % of them in the first 42 us, in which the host writes and reads back the order with EN low, about 52 points in each idle clock cycle from the breakpoints of the clock and the bridges, and about 1,500 points in each conversion frame, half of them within 3 ns after a clock edge where the unit drivers switch. Netlist expansion took another 55 to 60 s of every run. Neither a larger largest step (50 ns: 9 % fewer points, the same codes), Gear integration (13 % more points) nor a looser truncation tolerance (trtol 10: the same points) shortened it, and device bypass gave a wrong code, so these decks were left as they are.
+
+The sampling decks were different: they ran with ngspice's default largest step, the 5 ns print step, over 36 and 76 us. Their largest step is now 20 ns, as in the block parameters' sampling path deck:
+
+| Deck at tt | Largest step | Figure | Wall time of `signoff sim` |
+|---|---|---|---|
+| sampling_error | 5 ns | 0.05510 LSB | 3 min 7 s |
+| sampling_error | 20 ns | 0.05547 LSB | 1 min 35 s |
+| sampling_nyquist | 5 ns | 0.05893 LSB | 5 min 33 s |
+| sampling_nyquist | 20 ns | 0.05990 LSB | 2 min 27 s |
+
+Both pairs are `signoff sim` runs at tt on commit 636b89e and on the same commit with the step capped, with the extracted leaves; the wall times include the extraction of the leaves.
+
 ## Logic implementation
 
 sar_logic (sar_ctrl, order_reg, unit_map and four clock gates) goes through the stock OpenROAD flow on sky130_fd_sc_hd by one script, `flow/run_flow.sh` (`make flow`). The flow repairs the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners together, and the script then times the routed block at each corner on its own with a 5 % derate and extracted parasitics, and takes its power at tt_025C_1v80 with the switching activity of the logic bench's power workload. The clock gates are the library's dlclkp_1, and all 384 order register bits are clocked through the write clock gate, so the register draws nothing between writes. Each analog pin carries the gate capacitance that it drives (SAMPLE 468 fF, an UP line 6.9 fF). SAR logic through the OpenROAD flow gives the settings and constraints.
@@ -277,11 +337,13 @@ sar_logic (sar_ctrl, order_reg, unit_map and four clock gates) goes through the 
 | Figure | Value |
 |---|---|
 | route_violations | 0 (no DRC violation, no antenna net) |
-| setup_slack_ns, worst of slow and fast | 86.2 ns (slow corner) |
-| hold_slack_ns, worst of slow and fast | 0.158 ns (fast corner) |
-| logic_power_uw at tt | 19.3 uW |
-| size | 296.5 um square, 4,943 cells with 505 registers, 4 clock gates and 1,144 tap cells |
+| setup_slack_ns, worst of slow and fast | 83.4 ns (slow corner) |
+| hold_slack_ns, worst of slow and fast | 0.160 ns (fast corner) |
+| logic_power_uw at tt, MEAS low | 24.1 uW |
+| size | 5,955 cells after synthesis, with 4 clock gates, at 40 % core utilisation |
 
-These are from the routed layout with extracted parasitics, in the CI run on commit 23963a9. The CI run on commit 256427a gave the same violations, slacks and power. The flow takes about 6 minutes of wall time and 10.3 CPU-minutes on two cores.
+These are from the routed layout with extracted parasitics, in the CI run on commit 01bc28e. The flow took 10.1 minutes of wall time there, on two threads with every core busy.
+
+The measurement mode added about 1,000 cells to the 4,943 of the CI run on commit 256427a: the frame count, the exchange of positions 0 and 62, the thermometer map beside the weight map of every slot, and the dither selects. With MEAS low the thermometer code is held at 0 and the dither selects are static, yet the power at tt rose from 19.3 to 24.1 uW and the worst setup slack fell from 86.2 to 83.4 ns. Where the added power goes was not traced further; the power report of that run gives 16.6 uW to combinational cells, 3.8 uW to registers and 3.7 uW to the clock tree. The power goal still holds with room (48.1 against 100 uW), and the power of a conversion is the subject of later work.
 
 Note that the UP lines reach their pins up to 7.1 ns after the falling edge at the slow corner, so the constraint is the DAC's 60 ns settling limit rather than the 5 ns that the timing plan gives the logic. At the fast corner SAMPLE falls about 30 ps before the earliest UP line rises, and the unit driver's own break-before-make margin (about 100 ps) has not been simulated with SAMPLE's wiring across the 128 drivers.
