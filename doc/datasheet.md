@@ -95,14 +95,15 @@ ROT_MODE selects how the rotation state moves from one frame to the next.
 | 2 | steps of 1, 2 or 3 drawn from an LFSR |
 | 3 | 0, 1, 2, 3, 2, 1, ... |
 
-Use ROT_MODE 2. The model_sorting bench measured every mode at the typical corner over 200 seeded unit sets at 1 % unit sigma, each converted once in the fixed unsorted order (reset order, ROT_MODE 0) and once in sorted order in each ROT_MODE. The pseudo-random step gave the highest mean SFDR and by far the smallest spread, because a fixed cycle turns the residual group errors into tones at fs/4 and fs/2. The figures below are from the model, in the CI run on commit 256427a (bench model_sorting, about 2 CPU-minutes with its block simulations).
+Use ROT_MODE 2. The model_sorting bench measured every mode at the typical corner over 200 seeded unit sets at 1 % unit sigma, each converted once in the fixed unsorted order (reset order, ROT_MODE 0) and once in sorted order in each ROT_MODE. The pseudo-random step gave the highest mean SFDR and by far the smallest spread, because a fixed cycle turns the residual group errors into tones at fs/4 and fs/2. The figures below are from the model, in the CI run on commit 01bc28e (bench model_sorting, 6.3 minutes with every core busy, with its block simulations and 50 measured orders). The last row sorts by the order that the model measures for itself (640 frames a slot) on the first 50 of the unit sets, in ROT_MODE 2; its gain is 1.014 times the gain of the exact order on the same 50 sets (self_sort_gain).
 
 | Sorted order in | Mean SFDR above the fixed order | SFDR sigma over that of the fixed order |
 |---|---|---|
-| ROT_MODE 0 | 10.8 dB | 0.47 |
-| ROT_MODE 1 | 9.7 dB | 0.66 |
-| ROT_MODE 2 | 13.7 dB | 0.19 |
-| ROT_MODE 3 | 11.4 dB | 0.58 |
+| ROT_MODE 0 | 10.8 dB | 0.48 |
+| ROT_MODE 1 | 9.8 dB | 0.66 |
+| ROT_MODE 2 | 13.7 dB | 0.20 |
+| ROT_MODE 3 | 11.3 dB | 0.57 |
+| ROT_MODE 2, measured order, 50 sets | 12.6 dB | |
 
 Every bench that converts with a written order uses ROT_MODE 2.
 
@@ -189,7 +190,7 @@ The project adds rows of its own. Two of them are unmet and stand in `signoff/pe
 | dither_gap | at most 0.15 LSB | 0.130 LSB worst (0.126 to 0.130 LSB) | all five | dither cell, string and tap mux on the schematic, extracted array and comparator |
 | slot_error | at most 0.25 slot sigma | 0.144 worst (0.100 to 0.144) | tt, ss_cold and ff_hot, 2 samples each | model |
 | measurement_frames | at most 1,048,576 | 258,048 | tt, ss_cold and ff_hot, 2 samples each | model |
-| self_sort_gain | at least 0.9 | 1.014 (12.6 dB of gain against 13.7 dB from exact values) | tt, 50 unit sets at 1 % | model |
+| self_sort_gain | at least 0.9 | 1.014 (12.6 dB of SFDR gain over the fixed order) | tt, 50 unit sets at 1 % | model |
 | measurement_agreement | at most 0.25 LSB | 0 LSB | tt, 2 samples | model against transistors |
 | measurement_codes (unmet) | at most 1 LSB | 3 and 5 LSB | tt, 2 samples | model against transistors |
 | model_agreement_fast (unmet) | at most 1 LSB | 3 to 6 LSB | ff_cold and ff_hot, 2 samples each | model against transistors |
@@ -247,7 +248,7 @@ The measured order loses at most 0.07 dB against the exact one at any corner and
 
 ![Model output spectrum at ff_hot](plots/spectrum.png)
 
-The spectrum is redrawn by `make spectrum` from one model_sndr run at ff_hot; its caption names the run.
+The spectrum is that of sample 2 at ff_hot (59.42 dB SNDR, 81.3 dB SFDR), redrawn by `make spectrum` on commit 01bc28e from its own model_sndr run.
 
 ### Agreement with the transistors
 
@@ -282,12 +283,12 @@ The published design reports 500 Monte Carlo runs of its 14-bit converter (High 
 
 ## Linearity
 
-`make linearity` converts 2^19 samples of a sine that overdrives full scale by 0.2 dB on the model at ff_hot, the corner with the lowest SNDR, with the block parameters of two mismatch samples, once in sorted order (ROT_MODE 2) and once in the fixed order. It takes INL and DNL from the code density and writes doc/results/linearity.csv (sample 1) and doc/plots/linearity.png. The figures below are from the model, run by `make linearity` on commit 28d1753.
+`make linearity` converts 2^19 samples of a sine that overdrives full scale by 0.2 dB on the model at ff_hot, the corner with the lowest SNDR, with the block parameters of two mismatch samples, once in sorted order (ROT_MODE 2) and once in the fixed order. It takes INL and DNL from the code density and writes doc/results/linearity.csv (sample 1) and doc/plots/linearity.png. The figures below are from the model, run by `make linearity` on commit 01bc28e (2.5 minutes of wall time).
 
 | Order | Worst INL, samples 1 and 2 | Worst DNL, samples 1 and 2 |
 |---|---|---|
-| sorted, ROT_MODE 2 | -0.33 and +0.38 LSB | -0.50 and -0.45 LSB |
-| fixed | -0.73 and -0.49 LSB | -0.87 and -0.70 LSB |
+| sorted, ROT_MODE 2 | -0.33 and -0.37 LSB | -0.45 and -0.47 LSB |
+| fixed | -0.49 and -0.74 LSB | -0.84 and -0.77 LSB |
 
 ![INL and DNL, sorted against fixed order](plots/linearity.png)
 

@@ -58,6 +58,8 @@ These figures are from the routed and extracted layout, in the CI run on commit 
 
 The block is 296.5 um square, with 4,943 cells (505 registers, 4 clock gates, 1,144 tap cells) and 665 of its 3,864 nets annotated from the VCD.
 
+With the measurement mode (MEAS, the frame count, the exchange of positions 0 and 62, the thermometer map and the dither selects), the CI run on commit 01bc28e gave no routing violation, 83.4 ns of setup slack at the slow corner, 0.160 ns of hold slack at the fast corner and 24.1 uW at tt with MEAS low, from 5,955 cells after synthesis. The datasheet's Logic implementation gives the breakdown of that power.
+
 ## Switching activity
 
 The VCD comes from the power workload of the logic bench (`make logic-vcd`). It writes the order that `tools/order_builder.py` builds from `tests/cases/unit_values.txt`, converts 32 frames of a -1 dBFS sine in ROT_MODE 2 with the ideal model around the logic, and dumps the sar_logic instance (`logic_bench.model.dut`) from the end of the order write, so the 161 us of the dump are conversion only. A first run took its activity from the older logic testbench, which writes and scans the order register far more often than a conversion does, and gave 37.8 uW.
