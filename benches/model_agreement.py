@@ -68,7 +68,7 @@ def main():
         # Take the block parameters of this corner
         parameters = workdir / "model_params.txt"
         print("model_agreement: block simulations", flush=True)
-        model_run.block_parameters(parameters, SAMPLING_HZ, workdir)
+        block = model_run.block_parameters(parameters, SAMPLING_HZ, workdir)
 
         # Convert the eight inputs on transistors
         deck = workdir / "conversion.sp"
@@ -94,6 +94,9 @@ def main():
     # Compare code by code
     for code, ours, theirs in zip(CODES, model, transistor):
         print(f"model_agreement: input {code}: model {ours}, transistors {theirs}")
+    # The sample's comparator offset, drawn by the same devices as the converter deck's comparator, shows that
+    # mismatch acts where the code difference comes out the same in every sample
+    print(f"comparator_offset_mv = {block[('comparator_offset_mv', 0)]:.4f}")
     print(f"code_diff_lsb = {max(abs(a - b) for a, b in zip(model, transistor))}")
     return 0
 

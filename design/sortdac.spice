@@ -16,6 +16,9 @@
 + TAP9 TAP8 TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 TAP0 DTH_S3 DTH_S2 DTH_S1 DTH_S0 DTH_M1 DTH_M0 CMP
 + AVDD VSS
 
+* comparator, TOPN on the positive input so that CMP high keeps the bit
+xcmp TOPN TOPP CMPCLK EN CMP AVDD VSS comparator
+
 * input switches
 xbootp VINP BUSP SAMPLE BOOTP AVDD VSS bootstrap_switch
 xbootn VINN BUSN SAMPLE BOOTN AVDD VSS bootstrap_switch
@@ -189,9 +192,6 @@ xmuxn T1 T2 T3 T4 T5 T6 T7 VCM T9 T10 T11 T12 T13 T14 T15 VREFP TAP15 TAP14 TAP1
 * top-plate dither
 xditherp TOPP VCM T9 T10 T11 DTH_S0 DTH_S1 DTH_S2 DTH_S3 DTH_M0 DTH_M1 AVDD VSS dither
 xdithern TOPN VCM T9 T10 T11 AVDD VSS VSS VSS AVDD VSS AVDD VSS dither
-
-* comparator, TOPN on the positive input so that CMP high keeps the bit
-xcmp TOPN TOPP CMPCLK EN CMP AVDD VSS comparator
 
 .ends sortdac_analog
 

@@ -47,6 +47,19 @@ def test_n_tap_mux_is_mirrored():
     assert inputs[15 - 0] == "VREFN" and inputs[15 - 8] == "VCM" and inputs[15 - 15] == "T15"
 
 
+def test_comparator_draws_first():
+    # The first instance of the analog core is the comparator, so that its mismatch draws match those of the
+    # comparator decks, and the converter decks place nothing with kit devices ahead of the core.
+    analog = cards(sortdac_netlist.netlist())
+    start = next(i for i, c in enumerate(analog) if c.startswith(".subckt sortdac_analog "))
+    first = next(c for c in analog[start + 1:] if c.startswith(("x", "X")))
+    assert first.startswith("xcmp ")
+    for deck in ("conversion.sp", "measurement.sp", "power.sp"):
+        instances = [c.split()[0] for c in cards((ROOT / "benches" / deck).read_text()) if c.startswith(("x", "X"))]
+        ahead = instances[:instances.index(next(i for i in instances if i in ("xanalog", "xdut")))]
+        assert set(ahead) <= {"xhost", "xlogic"}, (deck, ahead)
+
+
 def test_comparator_sense():
     card = next(c for c in cards(sortdac_netlist.netlist()) if c.startswith("xcmp "))
     assert card.split()[1:3] == ["TOPN", "TOPP"]

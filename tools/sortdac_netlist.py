@@ -22,6 +22,12 @@ def analog_core():
              bus("TAP", TAPS), dither_selects(), "CMP AVDD VSS"]
     lines = [".subckt sortdac_analog " + " ".join(ports), ""]
 
+    # ngspice draws each device's mismatch in the order of the instances, so the comparator comes first:
+    # under a mismatch sample its devices then draw what they draw in the comparator decks of the model's
+    # block simulations, and the model's comparator offset is that of this comparator.
+    lines += ["* comparator, TOPN on the positive input so that CMP high keeps the bit",
+              "xcmp TOPN TOPP CMPCLK EN CMP AVDD VSS comparator", ""]
+
     lines += ["* input switches",
               "xbootp VINP BUSP SAMPLE BOOTP AVDD VSS bootstrap_switch",
               "xbootn VINN BUSN SAMPLE BOOTN AVDD VSS bootstrap_switch", ""]
@@ -67,9 +73,7 @@ def analog_core():
               f"xditherp TOPP {dither_taps} DTH_S0 DTH_S1 DTH_S2 DTH_S3 DTH_M0 DTH_M1 AVDD VSS dither",
               f"xdithern TOPN {dither_taps} AVDD VSS VSS VSS AVDD VSS AVDD VSS dither", ""]
 
-    lines += ["* comparator, TOPN on the positive input so that CMP high keeps the bit",
-              "xcmp TOPN TOPP CMPCLK EN CMP AVDD VSS comparator", "",
-              ".ends sortdac_analog", ""]
+    lines += [".ends sortdac_analog", ""]
     return lines
 
 
