@@ -94,9 +94,9 @@ Run the model's longer records, which CI does not run, and redraw their plots in
 
 | Target | What it runs | Time |
 |---|---|---|
-| `make sweep` | unit sigma 0.1 to 1 %, 200 unit sets each, sorted against fixed order, at tt, and at 1 % also sorted by the model's own measurement | {SWEEP_TIME} |
-| `make linearity` | INL and DNL by code density at ff_hot, sorted against fixed order, 2 mismatch samples | about 1.5 minutes |
-| `make spectrum` | the model_sndr bench at ff_hot, 2 samples, and the spectrum of sample 2 | about 1 minute |
+| `make sweep` | unit sigma 0.1 to 1 %, 200 unit sets each, sorted against fixed order, at tt, and at 1 % also sorted by the model's own measurement | about 18 minutes |
+| `make linearity` | INL and DNL by code density at ff_hot, sorted against fixed order, 2 mismatch samples | about 2.5 minutes |
+| `make spectrum` | the model_sndr bench at ff_hot, 2 samples, and the spectrum of sample 2 | about 2 minutes |
 
 Run the tests and the whole sign-off of all four configurations, `signoff/sortdac.toml` for the converter and `signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml` for the drawn leaves (this is what CI runs):
 

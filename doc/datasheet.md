@@ -260,26 +260,28 @@ In the CI run a model_agreement run took 8.6 to 10.7 minutes and a measurement_a
 
 ## Sorting against unit sigma
 
-`make sweep` converts a -1 dBFS sine of 101 cycles in 2048 points (9.86 kHz) on the model with the typical corner's block parameters, for 200 seeded unit sets at each unit sigma, in the fixed unsorted order and in sorted order with each ROT_MODE. It writes doc/results/sweep.csv and doc/plots/sweep.png. The figures below are from the model, run by `make sweep` on commit 28d1753, with ROT_MODE 2 for the sorted order. The last column counts the unit sets whose SNDR falls below the specification's 58 dB.
+`make sweep` converts a -1 dBFS sine of 101 cycles in 2048 points (9.86 kHz) on the model with the typical corner's block parameters, for 200 seeded unit sets at each unit sigma, in the fixed unsorted order and in sorted order with each ROT_MODE, and at 1 % also in the order that the model measures for itself (640 frames a slot). It writes doc/results/sweep.csv and doc/plots/sweep.png. The figures below are from the model, run by `make sweep` on commit eb465cf (18 minutes of wall time), with ROT_MODE 2 for the sorted order. The last column counts the unit sets whose SNDR falls below the specification's 58 dB.
 
 | Unit sigma | Order | SNDR mean (dB) | SNDR sigma (dB) | SFDR mean (dB) | SFDR sigma (dB) | Sets below 58 dB |
 |---|---|---|---|---|---|---|
-| 0.1 % | fixed | 60.22 | 0.07 | 80.3 | 1.10 | 0 |
-| 0.1 % | sorted | 60.26 | 0.06 | 80.7 | 0.76 | 0 |
-| 0.2 % | fixed | 60.10 | 0.13 | 78.3 | 2.26 | 0 |
-| 0.2 % | sorted | 60.24 | 0.06 | 80.7 | 0.72 | 0 |
-| 0.3 % | fixed | 59.92 | 0.25 | 76.2 | 3.13 | 0 |
-| 0.3 % | sorted | 60.21 | 0.07 | 80.7 | 0.69 | 0 |
-| 0.4 % | fixed | 59.67 | 0.41 | 74.3 | 3.53 | 1 |
-| 0.4 % | sorted | 60.17 | 0.09 | 80.8 | 0.73 | 0 |
-| 0.7 % | fixed | 58.71 | 0.92 | 69.9 | 3.98 | 45 |
-| 0.7 % | sorted | 59.98 | 0.20 | 80.8 | 0.75 | 0 |
-| 1 % | fixed | 57.62 | 1.38 | 66.9 | 4.14 | 110 |
-| 1 % | sorted | 59.71 | 0.37 | 80.6 | 0.81 | 0 |
+| 0.1 % | fixed | 60.18 | 0.06 | 80.2 | 1.12 | 0 |
+| 0.1 % | sorted | 60.22 | 0.05 | 80.6 | 0.83 | 0 |
+| 0.2 % | fixed | 60.07 | 0.13 | 78.4 | 2.37 | 0 |
+| 0.2 % | sorted | 60.20 | 0.05 | 80.6 | 0.80 | 0 |
+| 0.3 % | fixed | 59.89 | 0.24 | 76.2 | 3.02 | 0 |
+| 0.3 % | sorted | 60.17 | 0.06 | 80.7 | 0.82 | 0 |
+| 0.4 % | fixed | 59.64 | 0.40 | 74.2 | 3.46 | 1 |
+| 0.4 % | sorted | 60.13 | 0.08 | 80.8 | 0.80 | 0 |
+| 0.7 % | fixed | 58.68 | 0.91 | 69.9 | 4.02 | 45 |
+| 0.7 % | sorted | 59.94 | 0.20 | 80.7 | 0.80 | 0 |
+| 1 % | fixed | 57.59 | 1.38 | 66.9 | 4.21 | 113 |
+| 1 % | sorted | 59.68 | 0.37 | 80.6 | 0.83 | 1 |
+
+At 1 % over all 200 unit sets, the order that the model measures for itself gained 13.57 dB of mean SFDR over the fixed order, 0.991 of the gain of the order from exact values (self_sort_gain; the CI row takes the first 50 sets).
 
 ![SNDR and SFDR against unit sigma](plots/sweep.png)
 
-The published design reports 500 Monte Carlo runs of its 14-bit converter (High Linearity SAR ADC for Smart Sensor Applications, Table II). There the mean SFDR rises from 72.9 to 91.1 dB at 0.4 % unit sigma and from 85 to 102.9 dB at 0.1 %, about 18 dB at every sigma, and the mean SNDR rises from 67.7 to 78.1 dB at 0.4 %. In sortdac the sorted order holds the mean SFDR near 80.7 dB at every sigma up to 1 %, which is the floor that 10-bit quantisation sets in a 2048-point record. The gain over the fixed order therefore grows with the sigma, from 0.4 dB at 0.1 % to 6.5 dB at 0.4 % and 13.7 dB at 1 %, rather than staying at 18 dB. The SNDR is set by quantisation and noise, so sorting gains 0.5 dB at 0.4 % and 2.1 dB at 1 %. At the kit's 0.41 % the fixed order would already meet 58 dB on average, but at 1 % more than half of the fixed-order sets (110 of 200) fall below it, against none in sorted order.
+The published design reports 500 Monte Carlo runs of its 14-bit converter (High Linearity SAR ADC for Smart Sensor Applications, Table II). There the mean SFDR rises from 72.9 to 91.1 dB at 0.4 % unit sigma and from 85 to 102.9 dB at 0.1 %, about 18 dB at every sigma, and the mean SNDR rises from 67.7 to 78.1 dB at 0.4 %. In sortdac the sorted order holds the mean SFDR near 80.6 dB at every sigma up to 1 %, which is the floor that 10-bit quantisation sets in a 2048-point record. The gain over the fixed order therefore grows with the sigma, from 0.4 dB at 0.1 % to 6.5 dB at 0.4 % and 13.7 dB at 1 %, rather than staying at 18 dB. The SNDR is set by quantisation and noise, so sorting gains 0.5 dB at 0.4 % and 2.1 dB at 1 %. At the kit's 0.41 % the fixed order would already meet 58 dB on average, but at 1 % more than half of the fixed-order sets (113 of 200) fall below it, against 1 in sorted order.
 
 ## Linearity
 
