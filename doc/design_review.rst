@@ -166,8 +166,8 @@ The fourth review read the plan for a measurement mode and for the drawn blocks 
      - model_sndr at every corner and model_agreement, whose parameter files print the polynomial and the residual after the fit.
    * - model_agreement ran at tt with mismatch off, where the model and the transistors are both exact, and never where the transistors returned 855 for the 854 input.
      - moderate
-     - model_agreement also runs at ff_cold and ff_hot with a mismatch sample.
-     - Project row model_agreement_fast. With mismatch off the model and the transistors agree on every code at ff_hot. With a mismatch sample they do not, because the model takes its comparator offset from the comparator_offset deck, whose mismatch draw is not that of the converter deck's devices; the row stays open in ``signoff/pending`` with its figures.
+     - model_agreement also runs at ff_cold and ff_hot with two mismatch samples. Its first runs differed by 3 to 6 LSB, the same on every input, because ngspice draws mismatch in the order of the instances and the comparator came last in the analog core, so its offset was not that of the model's comparator decks. The comparator is now the first instance of the analog core.
+     - Project rows model_agreement_fast (1 LSB in every sample at ff_cold and ff_hot) and measurement_codes, and ``tests/test_sortdac_netlist.py``, which holds the comparator first and nothing with kit devices ahead of the core in the converter decks. The note on the model's comparator offset gives the runs.
    * - The half-scale step was about 7 % below what the unit ratios predict (1.230 V against 1.322 V at ff_hot), so the top plates carry more capacitance than the model's ctop, and its kT/C and the referral of comparator noise were off.
      - minor
      - block_params scales ctop by the ratio of the predicted to the measured half-scale step, and divides every unit, LSB and dither ratio by it (1.117 at tt with the comparator, top switches and dither cells on the plates).

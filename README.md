@@ -13,7 +13,7 @@ CLK, RST_N, EN, ROT_MODE, ORD_* --> [sar_logic: sar_ctrl, order_reg, unit_map] -
 
 ## Results
 
-The sortdac datasheet in doc/ is the user guide, with every row, its corner and source, the measurement mode, the model's sweeps and the logic's figures. Every figure below is from the CI run on commit 01bc28e (`.ci/run` on a clean clone, 31 minutes 55 seconds of wall time and 238 CPU-minutes on 8 cores). `signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml` ended SIGNOFF PASS. `signoff/sortdac.toml` ended SIGNOFF OPEN: every row of the specification and the power goal are met, and two of the project's rows, both comparing the model's codes with the transistors' under a mismatch sample, are unmet and listed in `signoff/pending`. The run was 1 minute 55 seconds over CI's budget of 30 minutes, which `signoff/pending` also lists; the datasheet's section Runs and their time says where the time goes. Eight leaves are drawn and simulated as extracted (capacitance only) in every bench: cdac_array, the five comparator leaves (preamp, comparator_bias, bias_decap, strongarm, sr_latch), bootstrap_switch and top_switch. The unit drivers, the string, the tap muxes, the dither cells and ref_decap are simulated as netlisted from xschem, with estimated wire loads. Mismatch is off unless samples are given. "Model" marks the real-number model, whose parameters come from block simulations at the same corner and sample.
+The sortdac datasheet in doc/ is the user guide, with every row, its corner and source, the measurement mode, the model's sweeps and the logic's figures. Every figure below is from the CI run on commit 3c320e9 (`.ci/run` on a clean clone, 33 minutes 36 seconds of wall time and 246 CPU-minutes on 8 cores). All four configurations ended SIGNOFF PASS: `signoff/sortdac.toml` with every row of the specification, every project row and the power goal, `signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml`. The run was 3 minutes 36 seconds over CI's budget of 30 minutes, which `signoff/pending` lists; the datasheet's section Runs and their time says where the time goes. Eight leaves are drawn and simulated as extracted (capacitance only) in every bench: cdac_array, the five comparator leaves (preamp, comparator_bias, bias_decap, strongarm, sr_latch), bootstrap_switch and top_switch. The unit drivers, the string, the tap muxes, the dither cells and ref_decap are simulated as netlisted from xschem, with estimated wire loads. Mismatch is off unless samples are given. "Model" marks the real-number model, whose parameters come from block simulations at the same corner and sample.
 
 | Row | Limit | Figure | Bench and corner | Source |
 |---|---|---|---|---|
@@ -49,9 +49,9 @@ The sortdac datasheet in doc/ is the user guide, with every row, its corner and 
 | slot_error (project row) | at most 0.25 slot sigma | 0.144 (worst; 0.100 to 0.144) | model_self_measure at tt, ss_cold and ff_hot, 2 seeded samples each | model |
 | measurement_frames (project row) | at most 1,048,576 | 258,048 | model_self_measure, the same runs | model |
 | self_sort_gain (project row) | at least 0.9 | 1.014 | model_sorting at tt, 50 unit sets at 1 % | model |
-| measurement_agreement (project row) | at most 0.25 LSB | 0 LSB | measurement_agreement at tt, 2 seeded samples | model and transistors |
-| measurement_codes (project row, unmet) | at most 1 LSB | 5 LSB (3 and 5 LSB) | measurement_agreement at tt, 2 seeded samples | model and transistors |
-| model_agreement_fast (project row, unmet) | at most 1 LSB | 6 LSB (3 to 6 LSB) | model_agreement at ff_cold and ff_hot, 2 seeded samples each | model and transistors |
+| measurement_agreement (project row) | at most 0.25 LSB | 0.125 LSB (worst; 0.125 and 0 LSB) | measurement_agreement at tt, 2 seeded samples | model and transistors |
+| measurement_codes (project row) | at most 1 LSB | 1 LSB in both samples | measurement_agreement at tt, 2 seeded samples | model and transistors |
+| model_agreement_fast (project row) | at most 1 LSB | 1 LSB in every sample | model_agreement at ff_cold and ff_hot, 2 seeded samples each | model and transistors |
 | sampling_nyquist in `signoff/sampling_switch.toml` (project row) | at most 0.25 LSB | 0.068 LSB (worst) | sampling_nyquist at tt, ss_hot and ff_cold | extracted switches, other blocks on their schematics |
 | DRC, LVS of the eight drawn leaves | zero errors, a match | zero errors, every leaf matched | `signoff/cdac_array.toml`, `signoff/comparator.toml`, `signoff/sampling_switch.toml` (Magic and KLayout DRC) | drawn leaves |
 
@@ -59,7 +59,7 @@ All four planted faults were caught in that run: the preamp's tail length by com
 
 The conversion bench writes a sorted order built from `tests/cases/unit_values.txt`, reads all 64 entries back and checks the unit switches of the first trial, then converts the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 with rotation, MEAS low. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold and ff_hot. The LSB unit of the drawn array is about 1 % heavier than an MSB unit, which the model's linearity run shows as a DNL of about -0.4 LSB at every 16th code (see the note on the LSB unit's top-plate coupling). The power row covers the transistors only. The logic runs through d_cosim, which draws nothing in ngspice, so its power comes from the routed block.
 
-The sndr row now judges the order that the model measures for itself in its measurement mode, the only route to the order that a chip has; model_sndr also prints the SNDR in the order from exact unit values and in the fixed order (datasheet, Real-number model). The model carries the sampling error as a polynomial of the input and the settling's slow tail, and takes its top-plate capacitance from the circuit.
+The comparator is the first instance of the converter's analog core, because ngspice draws mismatch in the order of the instances: under a mismatch sample the converter's comparator then has the offset that the model takes from its comparator decks, and the model's codes follow the transistors' within 1 LSB (see the note on the model's comparator offset). The sndr row now judges the order that the model measures for itself in its measurement mode, the only route to the order that a chip has; model_sndr also prints the SNDR in the order from exact unit values and in the fixed order (datasheet, Real-number model). The model carries the sampling error as a polynomial of the input and the settling's slow tail, and takes its top-plate capacitance from the circuit.
 
 | Drawn leaf | Area | Layout page |
 |---|---|---|

@@ -20,7 +20,7 @@ sortdac is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on SKY130 fo
 | Sampling switches | 1,873 um² (bootstrapped switch) and 102 um² (top-plate switch) a side | drawn |
 | Logic | 5,955 cells after synthesis, 40 % core utilisation | routed |
 
-Every figure in this datasheet names the run that made it. Unless stated otherwise it is from the CI run on commit 01bc28e (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for the three block configurations and SIGNOFF OPEN for the converter: every row of the specification met, the power goal held, every planted fault caught, and two of the project's rows unmet and listed in `signoff/pending` (see Performance). In that run eight leaves were simulated as drawn and extracted (capacitance only): the capacitor array, the five comparator leaves and the two sampling switches. The unit drivers, the string, the tap muxes, the dither cells and ref_decap were simulated as netlisted from xschem, with estimated wire loads. "Model" marks a figure of the real-number model, whose parameters come from block simulations of the same kind at the same corner and sample.
+Every figure in this datasheet names the run that made it. Unless stated otherwise it is from the CI run on commit 3c320e9 (`.ci/run` on a clean clone), in which `signoff run` ended SIGNOFF PASS for all four configurations, with every row of the specification and every project row met, the power goal held and every planted fault caught. In that run eight leaves were simulated as drawn and extracted (capacitance only): the capacitor array, the five comparator leaves and the two sampling switches. The unit drivers, the string, the tap muxes, the dither cells and ref_decap were simulated as netlisted from xschem, with estimated wire loads. "Model" marks a figure of the real-number model, whose parameters come from block simulations of the same kind at the same corner and sample.
 
 ## Operation
 
@@ -95,7 +95,7 @@ ROT_MODE selects how the rotation state moves from one frame to the next.
 | 2 | steps of 1, 2 or 3 drawn from an LFSR |
 | 3 | 0, 1, 2, 3, 2, 1, ... |
 
-Use ROT_MODE 2. The model_sorting bench measured every mode at the typical corner over 200 seeded unit sets at 1 % unit sigma, each converted once in the fixed unsorted order (reset order, ROT_MODE 0) and once in sorted order in each ROT_MODE. The pseudo-random step gave the highest mean SFDR and by far the smallest spread, because a fixed cycle turns the residual group errors into tones at fs/4 and fs/2. The figures below are from the model, in the CI run on commit 01bc28e (bench model_sorting, 6.3 minutes with every core busy, with its block simulations and 50 measured orders). The last row sorts by the order that the model measures for itself (640 frames a slot) on the first 50 of the unit sets, in ROT_MODE 2; its gain is 1.014 times the gain of the exact order on the same 50 sets (self_sort_gain).
+Use ROT_MODE 2. The model_sorting bench measured every mode at the typical corner over 200 seeded unit sets at 1 % unit sigma, each converted once in the fixed unsorted order (reset order, ROT_MODE 0) and once in sorted order in each ROT_MODE. The pseudo-random step gave the highest mean SFDR and by far the smallest spread, because a fixed cycle turns the residual group errors into tones at fs/4 and fs/2. The figures below are from the model, in the CI run on commit 3c320e9 (bench model_sorting, 6.6 minutes with every core busy, with its block simulations and 50 measured orders). The last row sorts by the order that the model measures for itself (640 frames a slot) on the first 50 of the unit sets, in ROT_MODE 2; its gain is 1.014 times the gain of the exact order on the same 50 sets (self_sort_gain).
 
 | Sorted order in | Mean SFDR above the fixed order | SFDR sigma over that of the fixed order |
 |---|---|---|
@@ -149,7 +149,7 @@ The groups rotate from frame to frame as in Fig. 6. The macro also offers the ps
 
 ## Performance
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with high resistor and capacitor values at ss and low values at ff. Mismatch is off unless samples are given. The figures are from the CI run on commit 01bc28e.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with high resistor and capacitor values at ss and low values at ff. Mismatch is off unless samples are given. The figures are from the CI run on commit 3c320e9.
 
 | Row | Limit | Figure | Corners or samples | Source |
 |---|---|---|---|---|
@@ -171,7 +171,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
 | logic_hold_slack | at least 0 ns | 0.160 ns | slow and fast, 5 % derate | routed and extracted logic |
 | power goal: power plus logic_power | at most 100 uW | 48.1 uW | tt | transistors and routed logic |
 
-The project adds rows of its own. Two of them are unmet and stand in `signoff/pending`, so `signoff run signoff/sortdac.toml` ends SIGNOFF OPEN.
+The project adds rows of its own, all met in the same run.
 
 | Row | Limit | Figure | Corners or samples | Source |
 |---|---|---|---|---|
@@ -191,15 +191,15 @@ The project adds rows of its own. Two of them are unmet and stand in `signoff/pe
 | slot_error | at most 0.25 slot sigma | 0.144 worst (0.100 to 0.144) | tt, ss_cold and ff_hot, 2 samples each | model |
 | measurement_frames | at most 1,048,576 | 258,048 | tt, ss_cold and ff_hot, 2 samples each | model |
 | self_sort_gain | at least 0.9 | 1.014 (12.6 dB of SFDR gain over the fixed order) | tt, 50 unit sets at 1 % | model |
-| measurement_agreement | at most 0.25 LSB | 0 LSB | tt, 2 samples | model against transistors |
-| measurement_codes (unmet) | at most 1 LSB | 3 and 5 LSB | tt, 2 samples | model against transistors |
-| model_agreement_fast (unmet) | at most 1 LSB | 3 to 6 LSB | ff_cold and ff_hot, 2 samples each | model against transistors |
+| measurement_agreement | at most 0.25 LSB | 0.125 LSB worst (0.125 and 0 LSB) | tt, 2 samples | model against transistors |
+| measurement_codes | at most 1 LSB | 1 LSB in both samples | tt, 2 samples | model against transistors |
+| model_agreement_fast | at most 1 LSB | 1 LSB in every sample | ff_cold and ff_hot, 2 samples each | model against transistors |
 
 The drawn leaves pass Magic and KLayout DRC with no error and match their schematics in LVS (`signoff/cdac_array.toml`, `signoff/comparator.toml` and `signoff/sampling_switch.toml`, each of which ended SIGNOFF PASS). comparator_decision through the extracted comparator alone gives the same 1.06 ns at ss_cold in `signoff/comparator.toml`, and dac_settling with only the array extracted gives 15.9 ns at ss_hot in `signoff/cdac_array.toml`.
 
 The conversion rows write a sorted order built from the project's own unit set, read all 64 entries back, check the unit switches of the first trial, and convert the centres of codes 31, 170, 341, 500, 523, 683, 854 and 992 in ROT_MODE 2, with MEAS low and both dither cells parked. Every corner returned exactly those codes, except 855 for the 854 input at ff_cold and ff_hot, which comes from the LSB unit's excess described under Linearity. The power figure covers the transistors only, because the logic runs through d_cosim and draws nothing in ngspice. The logic's power comes from the routed block instead, and the goal adds the two.
 
-The two unmet rows compare the model's codes with the transistors' codes under a mismatch sample. The codes differ by the same few LSB in every frame or input, while with mismatch off the model and the transistors agree on every code (model_agreement at tt, and at ff_hot in a `signoff sim` run outside CI), and the measured slot values, which cancel the offset, agree exactly (measurement_agreement). The model takes its comparator offset from the comparator_offset deck, and each ngspice deck draws its own mismatch, so the model's offset is not that of the comparator in the converter deck. Holding these rows needs block parameters drawn from the converter deck's own devices, which the block simulations do not do yet.
+The agreement rows under a mismatch sample hold because the comparator is the first instance of the analog core. ngspice draws each device's mismatch in the order of the instances, so the comparator in the converter deck now draws the same devices as in the comparator decks from which the model takes its offset and noise. Before that change, in the CI run on commit 01bc28e, the codes differed by 3 to 6 LSB, the same in every frame or input, while the slot values agreed (see the note on the model's comparator offset). The arrays, the switches and the drivers still draw differently in the converter deck and in the block decks, which is what is left of the 1 LSB.
 
 The supply edges of the bootstrapped switches and unit drivers take some devices 0.1 to 0.2 V above VDD for 50 to 300 ps, and the boot capacitor's bottom plate dips to -0.3 V at the start of tracking. The static states are within rating. This stays open in the project's list.
 
@@ -230,11 +230,11 @@ The model benches take the parameters from block simulations at the corner and m
 | dither steps | the states of the P plate's dither cell in the same deck |
 | sampling error | seven frames of the whole sampling path: the lag and a polynomial of the input (offset and powers 1 to 3 of input / VREF) fitted together by least squares; the model holds the polynomial flat outside the range that the frames covered |
 
-Note that each ngspice deck draws its own mismatch for a given seed, so the units, the offset and the sampling error of one sample come from separate draws of the kit's statistics, not from one set of devices. That is why the model's codes can't follow the transistors' codes of the same seed once mismatch is on (model_agreement_fast and measurement_codes below).
+Note that ngspice draws each device's mismatch in the order of the instances of a deck. The comparator comes first in the comparator decks and in the converter's analog core, so the model's offset and noise are those of the converter's comparator under the same seed. The unit ratios and the sampling error come from decks whose other devices draw in another order than in the converter, so they are separate draws of the kit's statistics.
 
 The model_sndr bench converts a -1 dBFS sine of 4091 cycles in 8192 points (99.88 kHz, just below fs/2, where the sampling path is worst) in ROT_MODE 2, with the block parameters and the kit's unit mismatch of each sample. It sorts by the converter's own measurement on the model (4096 frames a slot, the host's procedure above), the only route to the order that a chip has, and the locked sndr row judges that order. It also converts in the order built from the exact unit values of the sample and in the fixed order, and prints SNDR, SFDR and ENOB from `tools/spectrum.py`. A run takes about 2 CPU-minutes, of which the block simulations take about 1.5.
 
-The figures below are from the model, in the CI run on commit 01bc28e: the SNDR in the order that the model measures for itself, in the order built from the sample's exact unit values, and in the fixed order, and the SFDR in the measured order.
+The figures below are from the model, in the CI run on commit 3c320e9: the SNDR in the order that the model measures for itself, in the order built from the sample's exact unit values, and in the fixed order, and the SFDR in the measured order.
 
 | Corner | SNDR, measured order | SNDR, exact order | SNDR, fixed order | SFDR, measured order |
 |---|---|---|---|---|
@@ -248,15 +248,15 @@ The measured order loses at most 0.07 dB against the exact one at any corner and
 
 ![Model output spectrum at ff_hot](plots/spectrum.png)
 
-The spectrum is that of sample 2 at ff_hot (59.42 dB SNDR, 81.3 dB SFDR), redrawn by `make spectrum` on commit 01bc28e from its own model_sndr run.
+The spectrum is that of sample 2 at ff_hot (59.42 dB SNDR, 81.3 dB SFDR), redrawn by `make spectrum` on commit 0d3cd02 from its own model_sndr run.
 
 ### Agreement with the transistors
 
 The model_agreement bench runs the transistor conversion deck and the model on the same eight DC inputs, with the same order and rotation and the block parameters of the same corner and sample. The measurement_agreement bench runs one slot of the measurement mode over one dither cycle (slot 1 against slot 62, 16 frames) on the transistors, with the extracted leaves, and the model on the same frames with its two noise sources at zero, since the transistor run is a noiseless transient.
 
-In the CI run on commit 01bc28e the model and the transistors agreed on all eight codes at tt with mismatch off (code_diff_lsb = 0). With mismatch on they did not: at ff_cold and ff_hot the codes differed by 3 to 6 LSB (model_agreement_fast), and in the measurement frames at tt by 3 and 5 LSB (measurement_codes), the same in every frame. The difference is the comparator offset, which the model takes from another deck's mismatch draw (see above). The slot value formed from the same 16 frames, which cancels the offset, was the same on the model and on the transistors in both samples (-0.125 LSB for sample 1, measurement_agreement = 0 LSB). A `signoff sim` run of model_agreement at ff_hot with mismatch off, outside CI on commit 2973576 with the block parameters of that landing, also agreed on every code, the 855 of the 854 input included.
+In the CI run on commit 3c320e9 the model and the transistors agreed on all eight codes at tt with mismatch off (code_diff_lsb = 0), and within 1 LSB at ff_cold and ff_hot with mismatch on, the samples' comparator offsets ranging from -9.3 to -2.1 mV (model_agreement_fast). In the measurement frames at tt the codes agreed within 1 LSB in both samples (measurement_codes), and the slot value formed from the 16 frames differed by 0.125 LSB in sample 1 (model -0.125, transistors 0 LSB) and not at all in sample 2 (measurement_agreement). The 855 that the transistors return for the 854 input at ff_cold and ff_hot is reproduced by the model with mismatch off.
 
-In the CI run a model_agreement run took 8.6 to 10.7 minutes and a measurement_agreement run 13.1 to 13.2 minutes, with every core busy, almost all of it the transistor deck; the block simulations are shared with model_sndr. The measurement deck (16 frames of 5 us and the order writes before them) took 10.2 CPU-minutes in a run outside CI, just over the 10 CPU-minutes planned for a deck of the whole converter; one slot over one dither cycle is the shortest run that covers every dither state, so it was not split further.
+In the CI run a model_agreement run took 8.7 to 11.2 minutes and a measurement_agreement run 13.0 minutes, with every core busy, almost all of it the transistor deck; the block simulations are shared with model_sndr. The measurement deck (16 frames of 5 us and the order writes before them) took 10.2 CPU-minutes in a run outside CI, just over the 10 CPU-minutes planned for a deck of the whole converter; one slot over one dither cycle is the shortest run that covers every dither state, so it was not split further.
 
 ## Sorting against unit sigma
 
@@ -285,7 +285,7 @@ The published design reports 500 Monte Carlo runs of its 14-bit converter (High 
 
 ## Linearity
 
-`make linearity` converts 2^19 samples of a sine that overdrives full scale by 0.2 dB on the model at ff_hot, the corner with the lowest SNDR, with the block parameters of two mismatch samples, once in sorted order (ROT_MODE 2) and once in the fixed order. It takes INL and DNL from the code density and writes doc/results/linearity.csv (sample 1) and doc/plots/linearity.png. The figures below are from the model, run by `make linearity` on commit 01bc28e (2.5 minutes of wall time).
+`make linearity` converts 2^19 samples of a sine that overdrives full scale by 0.2 dB on the model at ff_hot, the corner with the lowest SNDR, with the block parameters of two mismatch samples, once in sorted order (ROT_MODE 2) and once in the fixed order. It takes INL and DNL from the code density and writes doc/results/linearity.csv (sample 1) and doc/plots/linearity.png. The figures below are from the model, run by `make linearity` on commit 0d3cd02 (2.5 minutes of wall time).
 
 | Order | Worst INL, samples 1 and 2 | Worst DNL, samples 1 and 2 |
 |---|---|---|
@@ -298,7 +298,7 @@ In the fixed order the MSB mismatch shows as a step of about 0.8 LSB at mid-scal
 
 ## Runs and their time
 
-`.ci/run` on a clean clone of commit 01bc28e took 31 minutes 55 seconds of wall time and 238 CPU-minutes on 8 cores. `make test` runs `signoff/sortdac.toml` on all eight cores and, beside it, the three block configurations one after another on two more. The budget for a CI run is 30 minutes of wall time, so this run was 1 minute 55 seconds over it, and the overrun stands in `signoff/pending`. The converter's configuration alone spent 29.4 minutes on its rows and 1.7 minutes on its planted faults, which signoff runs after the rows.
+`.ci/run` on a clean clone of commit 3c320e9 took 33 minutes 36 seconds of wall time and 246 CPU-minutes on 8 cores. `make test` runs `signoff/sortdac.toml` on all eight cores and, beside it, the three block configurations one after another on two more. The budget for a CI run is 30 minutes of wall time, so this run was 3 minutes 36 seconds over it, and the overrun stands in `signoff/pending`. The converter's configuration alone spent 30.6 minutes on its rows and 2.2 minutes on its planted faults, which signoff runs after the rows. The CI run on commit 01bc28e, which differed only in the order of the analog core's instances and in one printed figure, took 31 minutes 55 seconds.
 
 signoff starts the runs of the specification's rows first, in file order, and then those of the project's rows, so `signoff/sortdac.toml` lists the project rows with the longest runs (measurement_agreement, model_agreement_fast, logic_power) first. The model benches of one corner and sample share their block simulations, so model_self_measure, measurement_agreement and model_agreement_fast take those that model_sndr makes.
 
@@ -306,19 +306,19 @@ Wall time of each run in that CI run, with every core busy:
 
 | Bench | Runs | Minutes a run | Work |
 |---|---|---|---|
-| conversion | 5 | 9.8 to 10.4 | whole converter on transistors, order written and read back, 8 frames |
-| model_agreement | 5 | 8.6 to 10.7 | the conversion deck, then the model (block simulations shared with model_sndr at ff) |
-| measurement_agreement | 2 | 13.1 to 13.2 | whole converter on transistors, 16 measurement frames, then the model |
-| model_sndr | 20 | 1.6 to 2.8 | block simulations (about 1.5), the slot measurement and three conversions on the model |
-| sampling_nyquist | 5 | 3.4 to 3.8 | sampling path on transistors, 15 frames |
-| logic_flow | 1 | 10.1 | OpenROAD flow on two threads, timing and power |
-| sampling_error | 5 | 1.7 to 1.9 | sampling path on transistors, 7 frames |
-| power | 1 | 7.6 | whole converter on transistors, 8 frames |
-| model_sorting | 1 | 6.3 | 200 unit sets in five orders and 50 measured orders on the model |
+| conversion | 5 | 9.7 to 10.2 | whole converter on transistors, order written and read back, 8 frames |
+| model_agreement | 5 | 8.7 to 11.2 | the conversion deck, then the model (block simulations shared with model_sndr at ff) |
+| measurement_agreement | 2 | 13.0 | whole converter on transistors, 16 measurement frames, then the model |
+| model_sndr | 20 | 1.9 to 3.0 | block simulations (about 1.5), the slot measurement and three conversions on the model |
+| sampling_nyquist | 5 | 3.6 to 3.9 | sampling path on transistors, 15 frames |
+| logic_flow | 1 | 10.3 | OpenROAD flow on two threads, timing and power |
+| sampling_error | 5 | 2.5 to 2.7 | sampling path on transistors, 7 frames |
+| power | 1 | 7.4 | whole converter on transistors, 8 frames |
+| model_sorting | 1 | 6.6 | 200 unit sets in five orders and 50 measured orders on the model |
 | comparator_offset | 50 | 0.1 to 0.2 | 12 short transients, mostly the kit's model loading |
 | dac_settling | 5 | 0.6 to 1.0 | half-scale step |
 | model_self_measure | 6 | 0.1 to 0.2 | the slot measurement on the model, block simulations shared with model_sndr |
-| every other bench | 71 | at most 0.8 | comparator, tap, dither, unit measurement and logic benches |
+| every other bench | 71 | at most 0.9 | comparator, tap, dither, unit measurement and logic benches |
 
 The conversion-sized decks spend their steps at the clock edges. A profile of the conversion deck at tt (`rusage` and every time point written out, outside CI) found 19,036 accepted points, 37 % of them in the first 42 us, in which the host writes and reads back the order with EN low, about 52 points in each idle clock cycle from the breakpoints of the clock and the bridges, and about 1,500 points in each conversion frame, half of them within 3 ns after a clock edge where the unit drivers switch. Netlist expansion took another 55 to 60 s of every run. Neither a larger largest step (50 ns: 9 % fewer points, the same codes), Gear integration (13 % more points) nor a looser truncation tolerance (trtol 10: the same points) shortened it, and device bypass gave a wrong code, so these decks were left as they are.
 
@@ -345,7 +345,7 @@ sar_logic (sar_ctrl, order_reg, unit_map and four clock gates) goes through the 
 | logic_power_uw at tt, MEAS low | 24.1 uW |
 | size | 5,955 cells after synthesis, with 4 clock gates, at 40 % core utilisation |
 
-These are from the routed layout with extracted parasitics, in the CI run on commit 01bc28e. The flow took 10.1 minutes of wall time there, on two threads with every core busy.
+These are from the routed layout with extracted parasitics, in the CI run on commit 3c320e9. The flow took 10.3 minutes of wall time there, on two threads with every core busy.
 
 The measurement mode added about 1,000 cells to the 4,943 of the CI run on commit 256427a: the frame count, the exchange of positions 0 and 62, the thermometer map beside the weight map of every slot, and the dither selects. With MEAS low the thermometer code is held at 0 and the dither selects are static, yet the power at tt rose from 19.3 to 24.1 uW and the worst setup slack fell from 86.2 to 83.4 ns. Where the added power goes was not traced further; the power report of that run gives 16.6 uW to combinational cells, 3.8 uW to registers and 3.7 uW to the clock tree. The power goal still holds with room (48.1 against 100 uW), and the power of a conversion is the subject of later work.
 

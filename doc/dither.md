@@ -46,7 +46,7 @@ signoff sim signoff/sortdac.toml dither_steps --corner tt
 | 7 | 0.8875 | 0.8781 | 0.8832 |
 | Largest gap | 0.130 | 0.127 | 0.129 |
 
-The figures are in LSB, from the schematic dither cell on the extracted array, commit dc3fc8f. Each run took about 8 CPU-seconds. In the CI run on commit 01bc28e the row dither_gap gave 0.130 LSB at tt, 0.126 at ss_cold and ss_hot, and 0.129 at ff_cold and ff_hot.
+The figures are in LSB, from the schematic dither cell on the extracted array, commit dc3fc8f. Each run took about 8 CPU-seconds. In the CI run on commit 3c320e9 the row dither_gap gave 0.130 LSB at tt, 0.126 at ss_cold and ss_hot, and 0.129 at ff_cold and ff_hot.
 
 ## Normal conversion
 

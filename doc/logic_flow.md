@@ -58,7 +58,7 @@ These figures are from the routed and extracted layout, in the CI run on commit 
 
 The block is 296.5 um square, with 4,943 cells (505 registers, 4 clock gates, 1,144 tap cells) and 665 of its 3,864 nets annotated from the VCD.
 
-With the measurement mode (MEAS, the frame count, the exchange of positions 0 and 62, the thermometer map and the dither selects), the CI run on commit 01bc28e gave no routing violation, 83.4 ns of setup slack at the slow corner, 0.160 ns of hold slack at the fast corner and 24.1 uW at tt with MEAS low, from 5,955 cells after synthesis. The datasheet's Logic implementation gives the breakdown of that power.
+With the measurement mode (MEAS, the frame count, the exchange of positions 0 and 62, the thermometer map and the dither selects), the CI run on commit 3c320e9 gave no routing violation, 83.4 ns of setup slack at the slow corner, 0.160 ns of hold slack at the fast corner and 24.1 uW at tt with MEAS low, from 5,955 cells after synthesis. The datasheet's Logic implementation gives the breakdown of that power.
 
 ## Switching activity
 
