@@ -118,7 +118,7 @@ Third review
 Fourth review
 -------------
 
-The fourth review read the plan for a measurement mode and for the drawn blocks after the array against the landed design, by reading and short behavioural calculations. A review of the netlists, benches, model and flow reports of the landing after it, with two runs of its own at tt, added the last five cases below. The measurement mode goes beyond the specification.
+The fourth review read the plan for a measurement mode and for the drawn blocks after the array against the landed design, by reading and short behavioural calculations. A review of the netlists, benches, model and flow reports of the landing after it, with two runs of its own at tt, added the five cases before the last. The last case came from a report on the measurement mode's slot values, whose runs are not among the project's. The measurement mode goes beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,7 @@ The fourth review read the plan for a measurement mode and for the drawn blocks 
      - minor
      - block_params scales ctop by the ratio of the predicted to the measured half-scale step, and divides every unit, LSB and dither ratio by it (1.117 at tt with the comparator, top switches and dither cells on the plates).
      - Every model row through block_params, whose parameter files print the factor.
+   * - Slot values were stated as d_s - d_62 in LSB, but their gain follows the code widths around the quiet input's code.
+     - minor
+     - The datasheet states them as proportional and names slot_error's common gain and offset.
+     - Project row slot_error.

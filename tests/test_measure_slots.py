@@ -48,7 +48,7 @@ def test_known_record_values():
 
 
 def test_sign_follows_b_frames():
-    # B codes two above A in every pair, so d_s - d_62 is +2 LSB
+    # B codes two above A in every pair, so the slot's value is +2
     record = {slot: [500, 502] * (FRAMES // 2) for slot in range(64) if slot != 62}
     record[7] = [502, 500] * (FRAMES // 2)
     values = measure_slots.slot_values(record)

@@ -75,7 +75,7 @@ def check_codes(slot, codes):
 
 
 def slot_values(record):
-    """Value of each of the 64 slots, d_s - d_62 in LSB, from (sum B - sum A) / (N / 2).
+    """Value of each of the 64 slots, (sum B - sum A) / (N / 2) in LSB of code, proportional to d_s - d_62.
 
     The record is a list of (slot, code) frames, or a mapping of slot to its
     codes, with frames in the order A, B, A, B, ... for every slot.

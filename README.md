@@ -46,7 +46,7 @@ The sortdac datasheet in doc/ is the user guide, with every row, its corner and 
 | comparator_decision_common_mode (project row) | at most 15 ns | 1.07 ns (worst) | comparator_decision at every corner, common mode 0.65 and 0.85 V | extracted comparator |
 | comparator_offset_extremes (project row) | sigma at most 6 mV | 4.38 mV (worst) | comparator_offset at ss_cold and ff_hot, 10 seeded samples each | extracted comparator |
 | dither_gap (project row) | at most 0.15 LSB | 0.130 LSB (worst; 0.126 to 0.130 LSB) | dither_steps at every corner | dither cell on the schematic, extracted array and comparator |
-| slot_error (project row) | at most 0.25 slot sigma | 0.144 (worst; 0.100 to 0.144) | model_self_measure at tt, ss_cold and ff_hot, 2 seeded samples each | model |
+| slot_error (project row) | at most 0.25 slot sigma | 0.144 (worst; 0.100 to 0.144), after a least-squares gain and offset common to the 64 slots | model_self_measure at tt, ss_cold and ff_hot, 2 seeded samples each | model |
 | measurement_frames (project row) | at most 1,048,576 | 258,048 | model_self_measure, the same runs | model |
 | self_sort_gain (project row) | at least 0.9 | 1.014 | model_sorting at tt, 50 unit sets at 1 % | model |
 | measurement_agreement (project row) | at most 0.25 LSB | 0.125 LSB (worst; 0.125 and 0 LSB) | measurement_agreement at tt, 2 seeded samples | model and transistors |

@@ -16,7 +16,7 @@ sortdac is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on SKY130 fo
 | Logic power | 24.1 uW at tt, MEAS low | routed and extracted logic |
 | Capacitor array | 33.5 um by 34.9 um a side | drawn |
 | Comparator leaves | 4,946 um² in all (preamp 1,654, bias 2,141, bias decoupling 534, StrongARM 98, SR latch 519) | drawn |
-| Slot measurement | 258,048 frames, 1.3 s at 200 kS/s, slot sums to 0.10 to 0.14 of their sigma | model |
+| Slot measurement | 258,048 frames, 1.3 s at 200 kS/s, slot sums to 0.10 to 0.14 of their sigma after a common gain and offset | model |
 | Sampling switches | 1,873 um² (bootstrapped switch) and 102 um² (top-plate switch) a side | drawn |
 | Logic | 5,955 cells after synthesis, 40 % core utilisation | routed |
 
@@ -71,7 +71,7 @@ If the entries do not form a permutation (a partial write or a duplicate positio
 With MEAS and EN high and both inputs held at the common mode through their source resistance, the macro runs measurement frames instead of conversions. MEAS is taken at the frame edge, so a frame is wholly a conversion or wholly a measurement, and with MEAS low the codes, timing and power are those of normal conversion. A measurement frame differs in three ways:
 
 - Thermometer map: trial code c = 16 k + l raises positions 0 to k - 1 on P (and lowers them on N), position 63 is the spare, and the rotation plays no part. The LSB unit and its taps work as in a conversion.
-- Exchange: counting from the first measurement frame after MEAS rises, frames alternate A and B. In a B frame positions 0 and 62 trade places, so the slot at position 0 acts at 62 and the slot at 62 acts at 0. For codes 16 to 1007 the two positions sit on opposite sides, so the difference of the means of the B and A codes is d_s - d_62 in LSB, where d is a slot's excess over the mean, whatever the comparator's offset, its drift and every other slot.
+- Exchange: counting from the first measurement frame after MEAS rises, frames alternate A and B. In a B frame positions 0 and 62 trade places, so the slot at position 0 acts at 62 and the slot at 62 acts at 0. For codes 16 to 1007 the two positions sit on opposite sides, so the difference of the means of the B and A codes is proportional to d_s - d_62, where d is a slot's excess over the mean, whatever the comparator's offset, its drift and every other slot. The gain would be exactly 1 if every code were one LSB wide, but it follows the widths of the codes around the quiet input's code, which the LSB unit's excess (Linearity) changes at every step of k, code 512 among them. The values therefore rank the slots but do not give d in LSB.
 - Dither: each top plate carries a dither cell, a 0.76 fF vpp capacitor switched over taps 8 to 11 and one MIM unit switched over taps 8 and 9. The P plate's cell steps at the hold edge of each A and B pair, through eight states of about 0.13 LSB each (0.13 LSB largest gap at tt, dither_steps), one cycle every 16 frames. The N plate's cell stays on tap 8, and both cells stay on tap 8 with MEAS low. The states need not be known, because every slot is measured over the same ones. The dither lets a code averaged over frames resolve fractions of an LSB, which the comparator and kT/C noise alone (0.09 to 0.15 LSB rms at the input) do not.
 
 Measure the slots as follows. Slot 62 is the reference and stays at position 62 throughout.
@@ -188,7 +188,7 @@ The project adds rows of its own, all met in the same run.
 | comparator_decision_common_mode | at most 15 ns | 1.07 ns worst | all five, common mode 0.65 and 0.85 V | extracted comparator |
 | comparator_offset_extremes | sigma at most 6 mV | 4.38 mV worst | ss_cold and ff_hot, 10 samples each | extracted comparator |
 | dither_gap | at most 0.15 LSB | 0.130 LSB worst (0.126 to 0.130 LSB) | all five | dither cell, string and tap mux on the schematic, extracted array and comparator |
-| slot_error | at most 0.25 slot sigma | 0.144 worst (0.100 to 0.144) | tt, ss_cold and ff_hot, 2 samples each | model |
+| slot_error | at most 0.25 slot sigma | 0.144 worst (0.100 to 0.144), after a least-squares gain and offset common to the 64 slots | tt, ss_cold and ff_hot, 2 samples each | model |
 | measurement_frames | at most 1,048,576 | 258,048 | tt, ss_cold and ff_hot, 2 samples each | model |
 | self_sort_gain | at least 0.9 | 1.014 (12.6 dB of SFDR gain over the fixed order) | tt, 50 unit sets at 1 % | model |
 | measurement_agreement | at most 0.25 LSB | 0.125 LSB worst (0.125 and 0 LSB) | tt, 2 samples | model against transistors |
