@@ -71,7 +71,7 @@ If the entries do not form a permutation (a partial write or a duplicate positio
 With MEAS and EN high and both inputs held at the common mode through their source resistance, the macro runs measurement frames instead of conversions. MEAS is taken at the frame edge, so a frame is wholly a conversion or wholly a measurement, and with MEAS low the codes, timing and power are those of normal conversion. A measurement frame differs in three ways:
 
 - Thermometer map: trial code c = 16 k + l raises positions 0 to k - 1 on P (and lowers them on N), position 63 is the spare, and the rotation plays no part. The LSB unit and its taps work as in a conversion.
-- Exchange: counting from the first measurement frame after MEAS rises, frames alternate A and B. In a B frame positions 0 and 62 trade places, so the slot at position 0 acts at 62 and the slot at 62 acts at 0. For codes 16 to 1007 the two positions sit on opposite sides, so the difference of the means of the B and A codes is proportional to d_s - d_62, where d is a slot's excess over the mean, whatever the comparator's offset, its drift and every other slot. The gain would be exactly 1 if every code were one LSB wide, but it follows the widths of the codes around the quiet input's code, which the LSB unit's excess (Linearity) changes at every step of k, code 512 among them. The values therefore rank the slots but do not give d in LSB.
+- Exchange: counting from the first measurement frame after MEAS rises, frames alternate A and B. In a B frame positions 0 and 62 trade places, so the slot at position 0 acts at 62 and the slot at 62 acts at 0. For codes 16 to 1007 the two positions sit on opposite sides, so the difference of the means of the B and A codes is proportional to d_s - d_62, where d is a slot's excess over the mean, whatever the comparator's offset, its drift and every other slot. The gain is near 1 but follows the widths of the codes around the quiet input's code, which the LSB unit's excess (Linearity) changes at every step of k, code 512 among them, so the values rank the slots but do not give d in LSB.
 - Dither: each top plate carries a dither cell, a 0.76 fF vpp capacitor switched over taps 8 to 11 and one MIM unit switched over taps 8 and 9. The P plate's cell steps at the hold edge of each A and B pair, through eight states of about 0.13 LSB each (0.13 LSB largest gap at tt, dither_steps), one cycle every 16 frames. The N plate's cell stays on tap 8, and both cells stay on tap 8 with MEAS low. The states need not be known, because every slot is measured over the same ones. The dither lets a code averaged over frames resolve fractions of an LSB, which the comparator and kT/C noise alone (0.09 to 0.15 LSB rms at the input) do not.
 
 Measure the slots as follows. Slot 62 is the reference and stays at position 62 throughout.
